@@ -11,7 +11,7 @@ ren en_source en 1k
 vvcm vcm_source 0 0.9
 rvcm vcm_source vcm 50
 
-xbias iref en vcmx cmfb_ref trim_bias vbp vbn vtail vcasn vcasp refn refp vdd vss lahsh_bias
+xbias iref en vss vcmx cmfb_ref trim_bias vbp vbn vtail vcasn vcasp refn refp cal_start vdd vss lahsh_bias
 
 * core and boosters come from the OTA schematic, since the probes need them apart
 .include $ROOT/cells/lahsh_ota.spice

@@ -10,7 +10,7 @@ ren en_source en 1k
 vvcm vcm_source 0 0.9
 rvcm vcm_source vcm 50
 
-xbias iref en vcmx cmfb_ref trim_bias vbp vbn vtail vcasn vcasp refn refp vdd vss lahsh_bias
+xbias iref en vss vcmx cmfb_ref trim_bias vbp vbn vtail vcasn vcasp refn refp cal_start vdd vss lahsh_bias
 xota inp inn outp outn cmfb trimp trimn vbp vbn vtail vcasn vcasp refn refp vdd vss lahsh_ota
 
 * trim DAC at mid-code 100000, bits through 1 kohm

@@ -41,7 +41,7 @@ vin_tail_n vinn_source in_run_n pwl(0 0 2060n 0 2061n -0.5 2310n -0.5 2311n 0)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(vdd) v(voutp) v(voutn) v(xth.top_p) v(xth.top_n) v(xth.vcmx)
+save v(clk) v(en) v(vdd) v(voutp) v(voutn) v(xth.top_p) v(xth.top_n) v(xth.vcmx)
 
 * device voltages of every bootstrapped switch
 set nmos_vgs = ".msky130_fd_pr__nfet_01v8[vgs]"
@@ -64,12 +64,13 @@ end
 
 tran 0.1n 2600n 0 0.2n
 let clk = v(clk)
+let en = v(en)
 let vdd = v(vdd)
 let voutd = v(voutp) - v(voutn)
 let top_p = v(xth.top_p)
 let top_n = v(xth.top_n)
 let vcmx = v(xth.vcmx)
-wrdata settle.txt clk vdd voutd top_p top_n vcmx
+wrdata settle.txt clk en vdd voutd top_p top_n vcmx
 wrdata stress.txt $columns
 .endc
 .end

@@ -1,11 +1,18 @@
 * LAHSH bias generator
 
-.subckt lahsh_bias iref en vcmx cmfb_ref trim_bias vbp vbn vtail vcasn vcasp refn refp vdd vss
+.subckt lahsh_bias iref en cal vcmx cmfb_ref trim_bias vbp vbn vtail vcasn vcasp refn refp cal_start vdd vss
 * enable inverters
 xen_bn en_b en vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
 xen_bp en_b en vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum inverter
 xen_on en_on en_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
 xen_op en_on en_b vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum inverter
+
+* slow release of the vcmx clamp
+* The clamp lets go over a few ns while the pre-charge already drives vcmx, so its channel charge
+* drains to ground and vcmx never dips below it at enable.
+xen_slow_p en_b_slow en_on vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clamps at once when disabled
+xen_slow_n en_b_slow en_on vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 20 uA, slow fall
+xen_slow_c en_b_slow vss sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ 50 fF, fall of about 4 ns
 
 * reference diode and its gate line
 xref iref iref vss vss sky130_fd_pr__nfet_01v8 W=2.7 L=1 ad=0.783 as=0.783 pd=5.98 ps=5.98 $ 10 uA, gm/ID 10
@@ -59,12 +66,33 @@ xoff_vtail vtail en_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as
 xoff_vbn vbn en_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off-state clamp, minimum size
 xoff_vcasn vcasn en_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off-state clamp, minimum size
 xoff_cmfb cmfb_ref en_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off-state clamp, minimum size
-xoff_vcmx vcmx en_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off-state clamp, minimum size
+xoff_vcmx vcmx en_b_slow vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off-state clamp, minimum size
 xoff_refn refn en_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off-state clamp, minimum size
 xoff_vbp vbp en_on vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off-state clamp, minimum size
 xoff_vcasp vcasp en_on vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off-state clamp, minimum size
 xoff_trim trim_bias en_on vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off-state clamp, minimum size
 xoff_refp refp en_on vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off-state clamp, minimum size
+
+* start-up hold: cal_start follows cal, and stays high until vcmx is up
+* The clock generator keeps the top plates on vcmx and the flip switches open while cal_start is
+* high, so no top plate is pushed below ground before the OTA and vcmx are biased.
+xstart_reset vcmx_low en vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sets vcmx_low while disabled
+xstart_source vcmx_low vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 0.25 uA once vbp is up
+xstart_sense vcmx_low vcmx vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ trips near Vth, 0.5 to 0.7 V, below vcmx's 1.03 V
+
+* NMOS pre-charge lifts vcmx off ground at enable, before vbp falls; without it vbp couples vcmx
+* about 0.5 mV below ground through the gate overlap of xp_vcmx. Its gates rise, so their edges
+* kick vcmx up and never down.
+xprecharge_enable precharge_mid en_on vdd vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off while disabled
+xprecharge vcmx vcmx_low precharge_mid vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tens of uA into vcmx until it trips the sense
+
+* cal_start = cal or vcmx_low
+xstart_norpa start_mid cal vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.4872 as=0.4872 pd=4.0 ps=4.0 $ NOR, stacked pull-up
+xstart_norpb cal_start_b vcmx_low start_mid vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.4872 as=0.4872 pd=4.0 ps=4.0 $ NOR, stacked pull-up
+xstart_norna cal_start_b cal vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR pull-down
+xstart_nornb cal_start_b vcmx_low vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR pull-down
+xstart_outp cal_start cal_start_b vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum inverter
+xstart_outn cal_start cal_start_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
 
 * decoupling
 xdecap_vcmx vcmx vss sky130_fd_pr__cap_mim_m3_1 W=40 L=40 $ about 3.2 pF holds vcmx against top-plate kicks

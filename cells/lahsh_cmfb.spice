@@ -24,10 +24,13 @@ xcharge_bottom_n refresh_bottom_n vcm phi1 phi1_b vdd vss lahsh_cmfb_switch
 xcharge_top_n refresh_top_n cmfb_ref phi1 phi1_b vdd vss lahsh_cmfb_switch
 
 * phi2: refresh capacitors across the sense capacitors
-xshare_bottom_p refresh_bottom_p outp phi2 phi2_b vdd vss lahsh_cmfb_switch
-xshare_top_p refresh_top_p cmfb phi2 phi2_b vdd vss lahsh_cmfb_switch
-xshare_bottom_n refresh_bottom_n outn phi2 phi2_b vdd vss lahsh_cmfb_switch
-xshare_top_n refresh_top_n cmfb phi2 phi2_b vdd vss lahsh_cmfb_switch
+* Each output charges its refresh capacitor through two of these switches in every hold, and the
+* differential part of that current is a load on the hold loop. At 30 kohm a switch, as in phi1,
+* it left a 14 ns tail of 0.1% of the step at ss_cold; 7.5 kohm moves it under 2 ns.
+xshare_bottom_p refresh_bottom_p outp phi2 phi2_b vdd vss lahsh_cmfb_switch wn=4 wp=8
+xshare_top_p refresh_top_p cmfb phi2 phi2_b vdd vss lahsh_cmfb_switch wn=4 wp=8
+xshare_bottom_n refresh_bottom_n outn phi2 phi2_b vdd vss lahsh_cmfb_switch wn=4 wp=8
+xshare_top_n refresh_top_n cmfb phi2 phi2_b vdd vss lahsh_cmfb_switch wn=4 wp=8
 
 * preset input inverters
 xpreset1_p preset_b preset vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives three preset gates

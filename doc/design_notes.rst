@@ -77,6 +77,38 @@ Device names in ngspice loops
    named an empty variable and the stress bench saved nothing. The device
    names in its ``foreach`` lists now carry the leading dot.
 
+Settling tail from the CMFB refresh switches
+   The ``settle`` record at ss_cold had a slow component after the flip:
+   about 0.1% of the step 21 ns into the hold, decaying with a 14 ns time
+   constant, which set the 0.1% time (21.5 ns). Short runs of the ``settle``
+   deck at ss_cold with one part changed at a time found its source. Ideal
+   bias lines, half the compensation of either booster, and either pair of
+   boosters replaced by fixed gate voltages left the tail unchanged. A step
+   of a tenth of full scale gave a tenth of the tail, so it is linear and not
+   a common-mode effect. Four times wider CMFB switches removed it. In every
+   hold each output charges its refresh capacitor (0.1 pF) through two
+   switches of about 30 kohm at ss_cold, where both their sides sit near
+   0.9 V, and the differential part of that current loads the hold loop
+   with a 14 ns time constant. The phi2 switches are now four times wider
+   (7.5 kohm), and ``settle`` at ss_cold gives 16.5 ns. The phi1 switches
+   keep their size, since their time constant ends within the track phase.
+
+Common-mode reference below ground at enable
+   With ``cal`` low at enable (as in ``settle``), the macro began switching
+   while vcmx and the OTA were still unbiased. The first hold pushed a top
+   plate below ground, the off top-plate switch conducted, and vcmx went
+   26 mV below ground 51 to 100 ns after enable. ``lahsh_bias`` now senses
+   vcmx and drives ``cal_start``, which is ``cal`` or vcmx below about
+   0.6 V, into the clock generator, so the top plates stay on vcmx and the
+   flip switches stay open until vcmx is up. Two smaller dips were left and
+   mended: the gate of ``xp_vcmx`` couples vcmx 0.5 mV below ground as vbp
+   falls, so an NMOS pre-charge lifts vcmx from enable until the sense trips,
+   and the channel charge of the vcmx clamp took it 0.1 mV below ground, so
+   the clamp now lets go over about 4 ns. An NMOS pre-charge was chosen
+   because its gates rise at enable and kick vcmx up, where a PMOS one kicked
+   it 0.14 mV down. ``vcmx_min_mv`` in ``settle`` is +0.03 mV at ss_cold and
+   +0.04 mV at ff_cold, at the enable edge itself.
+
 Common-mode reference droop at start of switching
    When the clock starts, the bootstrap capacitors of the top-plate switches
    draw charge from ``vcmx`` and pull it down by 23 mV at tt. ``t_ready_us``

@@ -107,3 +107,81 @@ gives their values and the run that made each.
        calibration.
      - ``calib`` prints the output difference at each strobe
        (``strobe_b5_mv`` to ``strobe_b0_mv``, ``min_strobe_mv``).
+   * - R8
+     - A slower or lower-boost turn-off of ``lahsh_bootstrap``, which also
+       serves as the top-plate switch, can let an input switch open before
+       its top-plate switch, since phi1s falls only 0.45 ns after phi1e at
+       tt. The input switch's charge then lands on the sampling capacitor,
+       about 1 mV a side.
+     - fails hold_corners
+     - Each top-plate switch must be below threshold before its input
+       switch's gate starts to fall, at every corner.
+     - ``benches/unit/bootstrap_stress.sp`` prints the margin between the
+       two instants (``make unit`` at every corner).
+   * - R9
+     - Timing phi against phi_b cannot keep the gate of the top transfer
+       PMOS driven. If phi rises first it floats, and if phi_b falls first
+       both of its drivers conduct.
+     - switch_stress stays missed
+     - One edge of phi both releases the pull-up and starts the pull-down,
+       with the pull-up released by the switch gate itself.
+     - ``settle`` at every corner (``switch_stress``) and
+       ``benches/unit/bootstrap_stress.sp``.
+   * - R9a
+     - At turn-off the discharge device sees g - phi up to vdd + 155 mV at
+       ss_cold, because phi falls faster than the switch gate.
+     - switch_stress missed
+     - The switch gate discharges into a node that falls no faster than the
+       gate can follow.
+     - Same as R9.
+   * - R10
+     - Once the OTA is drawn its wire estimates leave the schematic, so
+       ``booster_loop``, which composes the boosters from the schematic,
+       would judge both booster loops with no wiring.
+     - booster rows judged on no wiring
+     - ``booster_loop`` carries the extracted capacitance of the fold,
+       cascode-gate, trim and booster nets of the drawn OTA.
+     - ``booster_loop`` at every corner.
+   * - R11
+     - Closing the corners by reasoning alone skips the crossings that the
+       specification's ranges allow (slow and cold at high supply, fast and
+       hot at low supply, passives against transistors).
+     - part of the specification missing
+     - ``make crossings`` runs each block's shortest bench once at those
+       crossings, outside CI.
+     - The recorded crossings run in the design notes.
+   * - R12
+     - A planted model fault of half the sampling capacitance moves the SNDR
+       by only about 1 dB, and the agreement row uses the patched cell on
+       both sides, so nothing is caught.
+     - the model fault would not be caught
+     - The model fault is a slip that crosses a limit by construction, with
+       its expected figure worked out by hand.
+     - ``fault_circuit_model``, with the model.
+   * - S4
+     - At enable, before vcmx and the OTA are biased, the first hold phase
+       pushes a top plate below ground and the off top-plate switch pulls
+       vcmx down with it, about 26 mV below ground in ``settle``.
+     - junction forward bias at start-up
+     - ``lahsh_bias`` holds the clock generator in its calibration state
+       (top plates on vcmx, flip switches open) until vcmx is up.
+     - ``settle`` and ``th_run`` print ``vcmx_min_mv`` at every corner.
+   * - S5
+     - The non-overlap between the track and hold phases was 1.45 ns on the
+       falling side at tt, below the 1.5 ns of the plan.
+     - margin risk for hold_corners
+     - The non-overlap delay of ``lahsh_clkgen`` is lengthened.
+     - ``benches/unit/clkgen_phases.sp`` at every corner.
+   * - S6
+     - The ``settle`` record at ss_cold had a slow component after the flip,
+       about 0.35% of the step with a 14 ns time constant, which sets the
+       0.1% time and grows with the drawn OTA's wiring.
+     - margin risk for settling, extracted
+     - See the design notes (settling tail).
+     - ``settle`` at every corner, schematic and extracted.
+   * - S7
+     - ``benches/th_loops.inc`` repeats ``lahsh_th`` with one loop broken, so
+       a change to the macro could leave the loop benches on an old copy.
+     - loop rows judged on a stale circuit
+     - A test compares the two, net for net, apart from the broken loop.
+     - ``tests/test_th_loops.py`` in ``make test``.

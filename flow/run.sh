@@ -1,11 +1,5 @@
 #!/usr/bin/env bash
-# LAHSH calibration logic: stock ORFS flow and sign-off figures
-#
-# Runs rtl/lahsh_cal.sv through $FLOW_HOME on sky130hd in build/flow/, then
-# times the routed block with one corner loaded at a time (slow, fast) and
-# counts routing DRC, antenna and max slew, capacitance and fanout
-# violations. Prints setup_slack_ns, hold_slack_ns and violations; exits
-# non-zero when the flow fails or a report is missing.
+# LAHSH calibration logic flow
 set -euo pipefail
 
 flow_dir=$(cd "$(dirname "${BASH_SOURCE[0]}")" && pwd)

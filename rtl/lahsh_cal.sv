@@ -1,18 +1,4 @@
 // LAHSH offset calibration search
-//
-// Successive-approximation search of the OTA trim code, clocked by the
-// sample clock. en low clears every register at once; its release passes a
-// SYNC-flop synchroniser, so the search always starts over from the
-// synchroniser. Timeline in clk cycles after the synchroniser:
-//   WAIT cycles at mid-code, preset high for the first PRESET of them
-//   per bit, MSB first: RESET cycles trial code with rst high,
-//     INTEGRATE cycles with rst low, STROBE cycles with strobe high,
-//     decision at the next rising edge (keep the bit when cmp is high)
-//   RESET cycles with the final code and rst high, so the OTA leaves
-//     saturation before cal falls
-//   done high, cal low, rst low
-// Default total: 2 + 16 + 6 * 8 + 2 = 68 cycles from en to done.
-// Every output is a register: no glitch reaches the analog macro.
 
 module lahsh_cal #(
     parameter int SYNC      = 2,   // synchroniser flops on en

@@ -92,8 +92,13 @@ def test_settled_from_takes_the_last_excursion():
 
 # settle bench
 
-def settle_record(path, tau_rise, tau_fall):
-    """Two stretched holds: +0.5 V with tau_rise, then -0.5 V with tau_fall."""
+def dipped(time, dips):
+    """1 V with a 2 ns wide triangular dip at each (instant, depth)."""
+    return [1.0 - sum(max(0.0, depth * (1 - abs(instant - at) / 1e-9)) for at, depth in dips) for instant in time]
+
+
+def settle_record(path, tau_rise, tau_fall, dips=((30e-9, 1.2), (320e-9, 0.9), (610e-9, 0.95))):
+    """Two stretched holds: +0.5 V with tau_rise, then -0.5 V with tau_fall; en at 50 ns, vcmx dips."""
     time = grid(900e-9)
     clk, cycles = clock(time, holds=[(1, 200e-9), (4, 200e-9)])
     targets = {1: (0.5, tau_rise), 4: (-0.5, tau_fall)}
@@ -104,8 +109,9 @@ def settle_record(path, tau_rise, tau_fall):
         level, tau = targets.get(cycle, (0.0, 1e-9))
         voutd.append(0.0 if instant < fall else level * (1 - math.exp(-(instant - fall) / tau)))
         top.append(1.0 + (0.003 * math.exp(-(instant - start) / 2e-9) + 0.2e-3 if instant < fall + 2e-9 else 0.0))
-    write(path / "settle.txt", time, {"clk": clk, "vdd": [VDD] * len(time), "voutd": voutd,
-                                      "top_p": top, "top_n": [1.0] * len(time), "vcmx": [1.0] * len(time)})
+    write(path / "settle.txt", time, {"clk": clk, "en": [VDD * (instant > 50e-9) for instant in time],
+                                      "vdd": [VDD] * len(time), "voutd": voutd, "top_p": top,
+                                      "top_n": [1.0] * len(time), "vcmx": dipped(time, dips)})
 
 
 def test_settle_reports_each_polarity(tmp_path):
@@ -116,6 +122,15 @@ def test_settle_reports_each_polarity(tmp_path):
     assert figures["t_settle_fall_ns"] == pytest.approx(5 * math.log(500), rel=0.02)
     assert figures["t_settle_ns"] == pytest.approx(5 * math.log(500), rel=0.02)
     assert figures["top_residual_mv"] == pytest.approx(0.2, rel=0.01)
+    assert figures["vcmx_min_mv"] == pytest.approx(50, abs=0.5)
+
+
+def test_settle_takes_the_lower_vcmx_dip_in_either_order(tmp_path):
+    print("vcmx dips to 50 mV, then to -26 mV after enable, then the other way round")
+    settle_record(tmp_path, 3e-9, 5e-9, dips=((30e-9, 1.5), (320e-9, 0.95), (610e-9, 1.026)))
+    assert settle.measure(tmp_path)["vcmx_min_mv"] == pytest.approx(-26, abs=0.5)
+    settle_record(tmp_path, 3e-9, 5e-9, dips=((30e-9, 1.5), (320e-9, 1.026), (610e-9, 0.95)))
+    assert settle.measure(tmp_path)["vcmx_min_mv"] == pytest.approx(-26, abs=0.5)
 
 
 def test_settle_takes_the_worse_polarity_in_either_order(tmp_path):
@@ -140,8 +155,8 @@ def test_settle_fails_without_both_polarities(tmp_path):
     time = grid(500e-9)
     clk, _ = clock(time, holds=[(1, 200e-9)])
     voutd = [0.5] * len(time)
-    write(tmp_path / "settle.txt", time, {"clk": clk, "vdd": [VDD] * len(time), "voutd": voutd,
-                                          "top_p": [1.0] * len(time), "top_n": [1.0] * len(time),
+    write(tmp_path / "settle.txt", time, {"clk": clk, "en": [VDD] * len(time), "vdd": [VDD] * len(time),
+                                          "voutd": voutd, "top_p": [1.0] * len(time), "top_n": [1.0] * len(time),
                                           "vcmx": [1.0] * len(time)})
     with pytest.raises(transient.MeasureError):
         settle.measure(tmp_path)
@@ -149,7 +164,8 @@ def test_settle_fails_without_both_polarities(tmp_path):
 
 # whole run
 
-def th_run_record(path, first_bias=0.5e-6, second_bias=1.6e-6, error=0.5e-3, alternate=True):
+def th_run_record(path, first_bias=0.5e-6, second_bias=1.6e-6, error=0.5e-3, alternate=True,
+                  dips=((0.15e-6, 1.05), (0.33e-6, 0.99), (0.63e-6, 1.026))):
     """en at 0.2 us, done at 1.05 us, two biases settling at given times, one held sample in error.
 
     bias_a leaves the band last at first_bias and settles 30 ns later; bias_b steps at second_bias."""
@@ -173,6 +189,7 @@ def th_run_record(path, first_bias=0.5e-6, second_bias=1.6e-6, error=0.5e-3, alt
         columns["bias_b"].append(1.0 - 0.01 * (instant < second_bias))
     columns["clk"] = clk
     columns["vdd"] = [VDD] * len(time)
+    columns["bias_vcmx"] = dipped(time, dips)
     write(path / "th_run.txt", time, columns)
 
 
@@ -184,6 +201,15 @@ def test_th_run_figures(tmp_path):
     assert figures["t_ready_us"] == pytest.approx(1.6 - 0.2, abs=0.11)
     assert figures["t_done_us"] == pytest.approx(0.85, abs=0.01)
     assert figures["idd_ma"] == pytest.approx(1.0, rel=0.01)
+    assert figures["vcmx_min_mv"] == pytest.approx(-26, abs=0.5)
+
+
+def test_th_run_takes_the_lower_vcmx_dip_in_either_order(tmp_path):
+    print("vcmx dips below ground before enable, then to 10 mV and 974 mV after it, in both orders")
+    th_run_record(tmp_path, dips=((0.15e-6, 1.05), (0.33e-6, 0.99), (0.63e-6, 0.026)))
+    assert th_run.measure(tmp_path)["vcmx_min_mv"] == pytest.approx(10, abs=0.5)
+    th_run_record(tmp_path, dips=((0.15e-6, 1.05), (0.33e-6, 0.026), (0.63e-6, 0.99)))
+    assert th_run.measure(tmp_path)["vcmx_min_mv"] == pytest.approx(10, abs=0.5)
 
 
 def test_th_run_takes_the_later_bias_in_either_order(tmp_path):

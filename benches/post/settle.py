@@ -31,7 +31,7 @@ def long_holds(time, clock, threshold):
 
 def measure(folder):
     """Settling time of each stretched hold phase, by the sign of its held value."""
-    names = ["clk", "vdd", "voutd", "top_p", "top_n", "vcmx"]
+    names = ["clk", "en", "vdd", "voutd", "top_p", "top_n", "vcmx"]
     time, wave = waves.read(pathlib.Path(folder) / "settle.txt", names)
     threshold = wave["vdd"][0] / 2
     figures = {}
@@ -58,6 +58,12 @@ def measure(folder):
         for plate in ("top_p", "top_n"):
             residual = max(residual, abs(transient.value_at(time, wave[plate], start) - reference))
     figures["top_residual_mv"] = residual * 1e3
+
+    # lowest vcmx after enable
+    enable = transient.crossings(time, wave["en"], threshold, "rise")
+    if not enable:
+        raise transient.MeasureError("en never rises")
+    figures["vcmx_min_mv"] = transient.least_after(time, wave["vcmx"], enable[0]) * 1e3
     return figures
 
 

@@ -79,8 +79,13 @@ def measure(folder):
     if current <= 0:
         raise transient.MeasureError(f"supply current {current:.3g} A is not drawn from vdd")
 
+    # lowest vcmx after enable
+    if "bias_vcmx" not in wave:
+        raise transient.MeasureError(f"{path}: no bias_vcmx column")
+    vcmx = transient.least_after(time, wave["bias_vcmx"], enable)
+
     return {"t_ready_us": (ready - enable) * 1e6, "t_done_us": (done - enable) * 1e6,
-            "hold_error_pct": worst, "idd_ma": current * 1e3}
+            "hold_error_pct": worst, "idd_ma": current * 1e3, "vcmx_min_mv": vcmx * 1e3}
 
 
 def main(argv):

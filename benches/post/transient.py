@@ -71,3 +71,11 @@ def settled_from(instants, samples, band):
             break
         settled = instant
     return settled
+
+
+def least_after(time, values, start):
+    """Lowest value at or after start."""
+    tail = [value for instant, value in zip(time, values) if instant >= start]
+    if not tail:
+        raise MeasureError(f"no samples after {start * 1e9:.1f} ns")
+    return min(tail)

@@ -12,7 +12,7 @@ iref reference iref dc 10u
 ven en_source 0 pwl(0 0 200n 0 200.1n {vdd})
 ren en_source en 1k
 
-xbias iref en vcmx cmfb_ref trim_bias vbp vbn vtail vcasn vcasp refn refp vdd vss lahsh_bias
+xbias iref en vss vcmx cmfb_ref trim_bias vbp vbn vtail vcasn vcasp refn refp cal_start vdd vss lahsh_bias
 
 * OTA with its inputs shorted to vcmx, as in calibration
 xota vcmx vcmx outp outn cmfb trimp trimn vbp vbn vtail vcasn vcasp refn refp vdd vss lahsh_ota

@@ -10,7 +10,7 @@ vreference reference 0 {vdd}
 iref reference iref dc 10u
 ven en 0 {vdd}
 
-xbias iref en vcmx cmfb_ref trim_bias vbp vbn vtail vcasn vcasp refn refp vdd vss lahsh_bias
+xbias iref en vss vcmx cmfb_ref trim_bias vbp vbn vtail vcasn vcasp refn refp cal_start vdd vss lahsh_bias
 xota vcmx vcmx outp outn cmfb trimp trimn vbp vbn vtail vcasn vcasp refn refp vdd vss lahsh_ota
 
 * trim DAC at mid-code 100000, bits through 1 kohm

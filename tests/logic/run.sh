@@ -1,12 +1,5 @@
 #!/usr/bin/env bash
-# LAHSH calibration logic bench and reset test
-#
-# Runs tests/logic/tb_lahsh_cal.sv in Icarus for the contract's counts and
-# two other sets (ten integration cycles for 20 MS/s; longer synchroniser,
-# wait, reset and strobe), then tests/logic/tb_reset.sv. Prints progress,
-# then `failures = N` and `unknown_outputs = N` summed over the runs.
-# Exits non-zero on a crash or a missing figure; with --check, also when
-# either figure is not zero.
+# LAHSH calibration logic bench
 set -uo pipefail
 
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)

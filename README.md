@@ -42,6 +42,23 @@ output reset, five cycles in which the open-loop OTA integrates its own offset,
 and a decision of the latch at the falling clk edge. `done` rises 68 cycles
 after enable.
 
+`lahsh_cal` is clocked by the sample clock, and every output is a register, so
+no glitch reaches the analog macro. en low clears every register at once, and
+its release passes a synchroniser, so a search always starts over. The cycle
+counts are parameters:
+
+| Parameter | Default | Cycles |
+|---|---|---|
+| SYNC | 2 | synchroniser flops on en |
+| WAIT | 16 | start-up wait at mid-code |
+| PRESET | 8 | preset high, at the start of WAIT |
+| RESET | 2 | each trial code with rst high, and the final code before done |
+| INTEGRATE | 5 | open-loop integration of each bit |
+| STROBE | 1 | strobe high; the bit is kept at the next rising edge when cmp is high |
+| BITS | 6 | trim code width, offset binary with mid-code 100000 |
+
+The defaults give 2 + 16 + 6 x 8 + 2 = 68 cycles from en to done.
+
 Each block is one hand-written SPICE subcircuit in `cells/`, sized from the
 gm/ID tables that `benches/gmid/gmid.py` generates (`make gmid`). Every MOS has
 its junction areas, and every block carries estimated wire loads until it is
@@ -126,6 +143,16 @@ installs the Python packages in `requirements.txt`. Both commands below run it.
 | `make sim CORNER=ss_cold` | the same at another sign-off corner |
 | `make unit CORNER=tt` | unit benches of the switches, clocks, CMFB, latch and trim DAC |
 | `.ci/run` | setup, build, tests, `signoff run` on each configuration, and the open items |
+
+The logic bench (`tests/logic/run.sh`) runs `tests/logic/tb_lahsh_cal.sv` in
+Icarus for the default counts and for two other sets (ten integration cycles
+for 20 MS/s, and longer synchroniser, wait, reset and strobe counts), then the
+reset test `tests/logic/tb_reset.sv`, and prints `failures` and
+`unknown_outputs` summed over the runs. The flow script (`flow/run.sh`) takes
+`rtl/lahsh_cal.sv` through the stock OpenROAD flow on sky130hd in `build/flow`,
+times the routed block at the slow and the fast corner one at a time, and
+prints the setup and hold slack and the count of routing, antenna, slew,
+capacitance and fanout violations.
 
 The sign-off of the project is `signoff run signoff/lahsh.toml`. Its last line
 gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
