@@ -4,7 +4,7 @@ CONFIG := signoff/lahsh.toml
 CORNER ?= tt
 
 .PHONY: all setup sim test clean
-all: rtl
+all: rtl layout
 
 # tools and Python packages, once a checkout
 setup: build/setup.done

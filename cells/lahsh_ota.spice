@@ -51,24 +51,16 @@ xinn fold_p inn tail vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 m=8 mult=8 ad=0.58 as
 xsource_p fold_p vbp vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 m=23 mult=23 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 23 fold-source units, 230 uA = 1.25 tail + trim, gm/ID 7, Vdsat 0.25 V at Vsd 0.42 V
 xsource_n fold_n vbp vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 m=23 mult=23 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 23 fold-source units, 230 uA
 * PMOS cascodes, bulk at source to lower Vth
-xpcas_p outp pgate_p fold_p fold_p sky130_fd_pr__pfet_01v8 W=74 L=0.3 ad=21.46 as=21.46 pd=148.6 ps=148.6 $ 145 uA, gm/ID 12, gm*ro 45, L 0.3 keeps the gate above 0.2 V at ss_cold
-xpcas_n outn pgate_n fold_n fold_n sky130_fd_pr__pfet_01v8 W=74 L=0.3 ad=21.46 as=21.46 pd=148.6 ps=148.6 $ 145 uA, gm/ID 12
+xpcas_p outp pgate_p fold_p fold_p sky130_fd_pr__pfet_01v8 W=4.625 L=0.3 m=16 mult=16 ad=1.341 as=1.341 pd=9.83 ps=9.83 $ 16 fingers, 74 um, 145 uA, gm/ID 12, gm*ro 45, L 0.3 keeps the gate above 0.2 V at ss_cold
+xpcas_n outn pgate_n fold_n fold_n sky130_fd_pr__pfet_01v8 W=4.625 L=0.3 m=16 mult=16 ad=1.341 as=1.341 pd=9.83 ps=9.83 $ 16 fingers, 74 um, 145 uA, gm/ID 12
 * NMOS cascodes
-xncas_p outp ngate_p trimp vss sky130_fd_pr__nfet_01v8 W=24 L=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 145 uA, gm/ID 12, gm*ro 81
-xncas_n outn ngate_n trimn vss sky130_fd_pr__nfet_01v8 W=24 L=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 145 uA, gm/ID 12
+xncas_p outp ngate_p trimp vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 m=6 mult=6 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 6 fingers, 24 um, 145 uA, gm/ID 12, gm*ro 81
+xncas_n outn ngate_n trimn vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 m=6 mult=6 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 6 fingers, 24 um, 145 uA, gm/ID 12
 * sinks, fixed share on vbn and common-mode share on cmfb
 xsink_p trimp vbn vss vss sky130_fd_pr__nfet_01v8 W=3.2 L=2 m=11 mult=11 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ 11 sink units, 110 uA, gm/ID 8.5, Vdsat 0.2 V at Vds 0.32 V
 xsink_n trimn vbn vss vss sky130_fd_pr__nfet_01v8 W=3.2 L=2 m=11 mult=11 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ 11 sink units, 110 uA
 xcmfb_p trimp cmfb vss vss sky130_fd_pr__nfet_01v8 W=1.6 L=1 m=4 mult=4 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ 4 CMFB units, 40 uA at cmfb = cmfb_ref, L 1 keeps the load on cmfb near 75 fF
 xcmfb_n trimn cmfb vss vss sky130_fd_pr__nfet_01v8 W=1.6 L=1 m=4 mult=4 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ 4 CMFB units, 40 uA
-* wire load estimates
-cwire_fold_p fold_p vss 12f $ cascode well and wiring
-cwire_fold_n fold_n vss 12f $ cascode well and wiring
-cwire_trimp trimp vss 8f $ trim DAC route
-cwire_trimn trimn vss 8f $ trim DAC route
-cwire_outp outp vss 5f
-cwire_outn outn vss 5f
-cwire_tail tail vss 3f
 .ends lahsh_ota_core
 
 * OTA: core and four boosters
@@ -78,9 +70,4 @@ xboost_np trimp refn ngate_p vbp vbn vcasn vdd vss lahsh_boost_n
 xboost_nn trimn refn ngate_n vbp vbn vcasn vdd vss lahsh_boost_n
 xboost_pp fold_p refp pgate_p vbp vtail vcasp vdd vss lahsh_boost_p
 xboost_pn fold_n refp pgate_n vbp vtail vcasp vdd vss lahsh_boost_p
-* wire load estimates
-cwire_ngate_p ngate_p vss 3f
-cwire_ngate_n ngate_n vss 3f
-cwire_pgate_p pgate_p vss 3f
-cwire_pgate_n pgate_n vss 3f
 .ends lahsh_ota
