@@ -47,6 +47,8 @@ TRACK = 0.32         # met2 track width
 TRACK_PITCH = 0.5
 SPINE = 0.34         # met3 spine width
 SPINE_PITCH = 0.7
+BOOST_PITCH = 0.7     # wider booster tracks keep its own poles high
+BOOST_SPINE = 0.9
 TAP_GAP = 0.27
 TAP_WIDTH = 0.41
 WELL_MARGIN = 0.18
@@ -130,11 +132,11 @@ def contact_column(block, x, y0, y1, cut, pitch):
     return start, start + span
 
 
-def mos(block, kind, x, y, size, diffs, gates, tracks, tap=None, flip=False, gate_tracks=None, span=None):
+def mos(block, kind, x, y, size, diffs, gates, tracks, tap=None, flip=False, gate_tracks=None, reach=None):
     """Fingered MOS: diffusion from (x, y), one finger per gate, nets of each diffusion and gate.
 
     A pair (left, right) in diffs breaks the diffusion there. tracks maps each net to its met2
-    track y, gate_tracks overrides it for gates, and span sets the tracks' extent. Straps of
+    track y, gate_tracks overrides it for gates, and reach stretches a net's track to its spine. Straps of
     diffusions go to the side of their tracks, gates to the other side through a pad row;
     gates named as the tap are row-end dummies and reach the tap in li. flip puts the gate
     pads above the diffusion. Returns the outline of diffusion and taps.
@@ -218,7 +220,10 @@ def mos(block, kind, x, y, size, diffs, gates, tracks, tap=None, flip=False, gat
     used = {(net, tracks[net]) for net in nets}
     used |= {(net, gate_tracks[net]) for index, net in enumerate(gates) if not (net == tap and index in (0, count - 1))}
     for net, track_y in sorted(used):
-        block.track(net, *(span or (outline[0] - 0.1, outline[2] + 0.1)), track_y)
+        x0, x1 = outline[0] - 0.1, outline[2] + 0.1
+        if reach and net in reach:
+            x0, x1 = min(x0, reach[net] - 0.3), max(x1, reach[net] + 0.3)
+        block.track(net, x0, x1, track_y)
     return outline
 
 
@@ -398,7 +403,7 @@ def core(ngate_jump):
     nets, gates = dummies(["vss", "trimp", "vss", "trimn", "vss", "trimn", "vss", "trimp", "vss"], ["cmfb"] * 8, "vss")
     mos(block, "n", -extent(cmfb, nets) / 2, cmfb_y, cmfb, nets, gates,
         {"trimp": cmfb_y - 0.45, "trimn": cmfb_y - 0.95, "vss": cmfb_y - 1.45, "cmfb": cmfb_gate}, tap="vss", flip=True,
-        span=(-13.2, 13.2))
+        reach={"trimp": -12.6, "trimn": 12.6})
     bottom = cmfb_y - 1.45
     marks.update(cmfb=cmfb_gate, bottom=bottom)
 
@@ -406,7 +411,7 @@ def core(ngate_jump):
     for sign in (1, -1):
         name = (lambda net: net) if sign > 0 else (lambda net: SWAP.get(net, net))
         block.spine(name("pgate_p"), -16.8 * sign, pgate_y, pgate_y)
-        block.spine(name("ngate_p"), -16.1 * sign, min(ngate_y, ngate_jump), ngate_y)
+        block.spine(name("ngate_p"), -16.1 * sign, min(ngate_y, ngate_jump or ngate_y), ngate_y)
         block.spine(name("fold_p"), -15.4 * sign, fold_y, marks["fold"])
         block.spine(name("outp"), -13.3 * sign, pgate_y - 0.5, fold_y - 0.5)
         block.spine(name("trimp"), -12.6 * sign, cmfb_y - 0.95, pgate_y - 1.0)
@@ -421,76 +426,62 @@ def core(ngate_jump):
     return block, marks
 
 
-def booster_spines(block, order, full, ranges, low, high):
-    """Spines at a 0.7 um pitch from x = -0.5, bias nets over the whole height"""
-    positions = {}
-    for index, net in enumerate(order):
-        x = -0.5 + (index * SPINE_PITCH + (0.4 if index else 0))
-        positions[net] = x
-        if net in full:
-            block.spine(net, x, low, high)
-        else:
-            block.spine(net, x, *ranges[net])
-    return positions
-
-
-def booster_spines(block, order, full, ranges, low, high):
-    """Spines from x = -0.5 at a 0.7 um pitch, the first kept clear of the capacitor"""
-    positions = {}
-    for index, net in enumerate(order):
-        x = -0.5 + index * SPINE_PITCH + (0.4 if index else 0)
-        positions[net] = x
-        block.spine(net, x, *((low, high) if net in full else ranges[net]))
-    return positions
+def booster_spines(order):
+    """Spine x of each booster net, the first kept clear of the capacitor"""
+    return {net: -0.5 + index * BOOST_SPINE + (0.4 if index else 0) for index, net in enumerate(order)}
 
 
 # N booster: PMOS input folded into NMOS cascodes, PMOS mirror load
-def boost_n(jump_in, jump_out):
+def boost_n():
     block = Block("lahsh_boost_n")
     tail, pair, sink = SIZES["bn_tail"], SIZES["bn_input"], SIZES["bn_sink"]
     cas, load = SIZES["bn_cas"], SIZES["bn_load"]
-    x = TAP_GAP + TAP_WIDTH
-    draw = partial(mos, block, span=(-0.8, 8.0))
+    order = ["vss", "vdd", "vbp", "vbn", "vcasn", "ref", "common", "mirror", "fold_out", "fold_mirror", "out", "in"]
+    at = booster_spines(order)
+    draw = partial(mos, block, reach=at)
+    x, step = TAP_GAP + TAP_WIDTH, BOOST_PITCH
 
     # tail and mirror load in the vdd well
-    top = -1.45
-    channel = {"vdd": top - tail[0] - 0.45, "common": top - tail[0] - 0.95, "mirror": top - tail[0] - 1.45, "out": top - tail[0] - 1.95}
+    top = -step - 0.95
+    below = top - tail[0] - 0.45
+    channel = {"vdd": below, "common": below - step, "mirror": below - 2 * step, "out": below - 3 * step}
     first = draw("p", x, top - tail[0], tail, ["vdd", "common"], ["vbp"], channel, tap="vdd", flip=True, gate_tracks={"vbp": 0.0})
     second = draw("p", first[2] + TAP_GAP, top - load[0], load, ["mirror", "vdd", "out"], ["mirror", "mirror"], channel,
-                 flip=True, gate_tracks={"mirror": -0.5})
+                  flip=True, gate_tracks={"mirror": -step})
     well(block, first, second)
 
     # input pair in its own well, bulk at the common source
-    pair_y = channel["out"] - 1.5 - 0.45 - pair[0]
-    tracks = {"fold_out": pair_y + pair[0] + 1.45, "common": pair_y + pair[0] + 0.95, "fold_mirror": pair_y + pair[0] + 0.45,
-              "in": pair_y - 0.95, "ref": pair_y - 1.45}
+    above = channel["out"] - step
+    pair_y = above - 2 * step - 0.45 - pair[0]
+    tracks = {"fold_out": above, "common": above - step, "fold_mirror": above - 2 * step, "in": pair_y - 0.95, "ref": pair_y - 0.95 - step}
     well(block, draw("p", x, pair_y, pair, ["fold_out", "common", "fold_mirror"], ["in", "ref"], tracks, tap="common"))
+    in_y = tracks["in"]
 
     # cascodes
-    cas_y = tracks["ref"] - 2.45 - cas[0]
-    tracks = {"out": cas_y + cas[0] + 1.95, "fold_out": cas_y + cas[0] + 1.45, "mirror": cas_y + cas[0] + 0.95,
-              "fold_mirror": cas_y + cas[0] + 0.45, "vcasn": cas_y - 0.95}
+    above = tracks["ref"] - step
+    cas_y = above - 3 * step - 0.45 - cas[0]
+    tracks = {"out": above, "fold_out": above - step, "mirror": above - 2 * step, "fold_mirror": above - 3 * step, "vcasn": cas_y - 0.95}
     outline = draw("n", x, cas_y, cas, ["out", "fold_out"], ["vcasn"], tracks)
     draw("n", outline[2] + TAP_GAP, cas_y, cas, ["mirror", "fold_mirror"], ["vcasn"], tracks)
 
     # fold sinks
-    sink_y = tracks["vcasn"] - 1.95 - sink[0]
-    tracks = {"fold_out": sink_y + sink[0] + 1.45, "vss": sink_y + sink[0] + 0.95, "fold_mirror": sink_y + sink[0] + 0.45,
-              "vbn": sink_y - 0.95}
+    above = tracks["vcasn"] - step
+    sink_y = above - 2 * step - 0.45 - sink[0]
+    tracks = {"fold_out": above, "vss": above - step, "fold_mirror": above - 2 * step, "vbn": sink_y - 0.95}
     draw("n", x, sink_y, sink, ["fold_out", "vss", "fold_mirror"], ["vbn", "vbn"], tracks, tap="vss")
     bottom = tracks["vbn"]
 
     # spines and compensation capacitor
     cap = SIZES["bn_comp"]
     cap_y = bottom + 0.5
-    ranges = {"common": (channel["common"] - 2.0, channel["common"]), "mirror": (cas_y + cas[0] + 0.95, -0.5),
-              "fold_out": (sink_y + sink[0] + 1.45, channel["out"] - 0.5), "fold_mirror": (sink_y + sink[0] + 0.45, channel["out"] - 1.5),
-              "out": (min(cap_y + cap[1] / 2, jump_out), max(channel["out"], jump_out)), "in": (min(jump_in, pair_y - 0.95), max(jump_in, pair_y - 0.95))}
-    order = ["vss", "vdd", "vbp", "vbn", "vcasn", "ref", "common", "mirror", "fold_out", "fold_mirror", "out", "in"]
-    positions = booster_spines(block, order, {"vss", "vdd", "vbp", "vbn", "vcasn", "ref"}, ranges, bottom, 0.0)
-    mim(block, positions["vss"] - 0.5 - cap[0], cap_y, cap, positions["vss"], positions["out"])
+    ranges = {"common": (channel["common"] - 4 * step, channel["common"]), "mirror": (cas_y + cas[0] + 0.45 + step, -step),
+              "fold_out": (tracks["fold_out"], channel["out"] - step), "fold_mirror": (tracks["fold_mirror"], channel["out"] - 3 * step),
+              "out": (cap_y + cap[1] / 2, channel["out"]), "in": (in_y, in_y)}
+    for net in order:
+        block.spine(net, at[net], *ranges.get(net, (bottom, 0.0)))
+    mim(block, at["vss"] - 0.5 - cap[0], cap_y, cap, at["vss"], at["out"])
     block.finish()
-    return block, positions, bottom
+    return block, at, {"out": channel["out"], "in": in_y, "bottom": bottom, "cap": cap_y + cap[1] / 2}
 
 
 # P booster: NMOS input folded into PMOS cascodes, NMOS mirror load
@@ -498,61 +489,67 @@ def boost_p(jump_in, jump_out):
     block = Block("lahsh_boost_p")
     source, cas, pair = SIZES["bp_source"], SIZES["bp_cas"], SIZES["bp_input"]
     tail, load = SIZES["bp_tail"], SIZES["bp_load"]
-    x = TAP_GAP + TAP_WIDTH
-    draw = partial(mos, block, span=(-0.8, 8.0))
+    order = ["vss", "vdd", "vbp", "vtail", "vcasp", "ref", "common", "mirror", "fold_out", "fold_mirror", "out", "in"]
+    at = booster_spines(order)
+    draw = partial(mos, block, reach=at)
+    x, step = TAP_GAP + TAP_WIDTH, BOOST_PITCH
 
     # fold sources in the vdd well
     source_y = -0.95 - source[0]
-    channel = {"vdd": source_y - 0.45, "fold_out": source_y - 0.95, "fold_mirror": source_y - 1.45}
+    below = source_y - 0.45
+    channel = {"vdd": below, "fold_out": below - step, "fold_mirror": below - 2 * step}
     well(block, draw("p", x, source_y, source, ["fold_out", "vdd", "fold_mirror"], ["vbp", "vbp"], {**channel, "vbp": 0.0},
-                    tap="vdd", flip=True))
+                     tap="vdd", flip=True))
 
     # cascodes, each in its own well with its bulk at its source
-    cas_y = channel["fold_mirror"] - 2.45 - cas[0]
-    tracks = {"out": cas_y + cas[0] + 1.95, "fold_out": cas_y + cas[0] + 1.45, "mirror": cas_y + cas[0] + 0.95,
-              "fold_mirror": cas_y + cas[0] + 0.45, "vcasp": cas_y - 0.95}
+    above = channel["fold_mirror"] - step
+    cas_y = above - 3 * step - 0.45 - cas[0]
+    tracks = {"out": above, "fold_out": above - step, "mirror": above - 2 * step, "fold_mirror": above - 3 * step, "vcasp": cas_y - 0.95}
     first = well(block, draw("p", x, cas_y, cas, ["out", "fold_out"], ["vcasp"], tracks, tap="fold_out"))
     mos_x = first[2] + 1.27 + WELL_MARGIN + TAP_GAP + TAP_WIDTH
     well(block, draw("p", mos_x, cas_y, cas, ["mirror", "fold_mirror"], ["vcasp"], tracks, tap="fold_mirror"))
+    out_high = tracks["out"]
 
     # input pair and tail
-    pair_y = tracks["vcasp"] - 2.45 - pair[0]
-    tracks = {"fold_out": pair_y + pair[0] + 1.95, "common": pair_y + pair[0] + 1.45, "fold_mirror": pair_y + pair[0] + 0.95,
-              "vss": pair_y + pair[0] + 0.45, "in": pair_y - 0.95, "ref": pair_y - 1.45, "vtail": pair_y - 1.95}
+    above = tracks["vcasp"] - step
+    pair_y = above - 3 * step - 0.45 - pair[0]
+    tracks = {"fold_out": above, "common": above - step, "fold_mirror": above - 2 * step, "vss": above - 3 * step,
+              "in": pair_y - 0.95, "ref": pair_y - 0.95 - step, "vtail": pair_y - 0.95 - 2 * step}
     outline = draw("n", x, pair_y, pair, ["fold_out", "common", "fold_mirror"], ["in", "ref"], tracks, tap="vss")
     draw("n", outline[2] + TAP_GAP, pair_y, tail, ["common", "vss"], ["vtail"], tracks)
+    pair_tracks = tracks
 
     # mirror load
-    load_y = tracks["vtail"] - 1.95 - load[0]
-    tracks = {"mirror": load_y + load[0] + 1.45, "vss": load_y + load[0] + 0.95, "out": load_y + load[0] + 0.45}
-    draw("n", x, load_y, load, ["mirror", "vss", "out"], ["mirror", "mirror"], tracks, tap="vss",
-        gate_tracks={"mirror": load_y - 0.95})
+    above = tracks["vtail"] - step
+    load_y = above - 2 * step - 0.45 - load[0]
+    tracks = {"mirror": above, "vss": above - step, "out": above - 2 * step}
+    draw("n", x, load_y, load, ["mirror", "vss", "out"], ["mirror", "mirror"], tracks, tap="vss", gate_tracks={"mirror": load_y - 0.95})
     bottom = load_y - 0.95
 
     # spines and compensation capacitor
     cap = SIZES["bp_comp"]
     cap_y = -1.0 - cap[1]
-    ranges = {"common": (pair_y + pair[0] + 1.45 - 0.5, pair_y + pair[0] + 1.45),
-              "mirror": (bottom, cas_y + cas[0] + 0.95), "fold_out": (pair_y + pair[0] + 1.95, channel["fold_out"]),
-              "fold_mirror": (pair_y + pair[0] + 0.95, channel["fold_mirror"]),
-              "out": (min(load_y + load[0] + 0.45, jump_out), max(cap_y + cap[1] / 2, cas_y + cas[0] + 1.95)),
-              "in": (min(jump_in, pair_y - 0.95), max(jump_in, pair_y - 0.95))}
-    order = ["vss", "vdd", "vbp", "vtail", "vcasp", "ref", "common", "mirror", "fold_out", "fold_mirror", "out", "in"]
-    positions = booster_spines(block, order, {"vss", "vdd", "vbp", "vtail", "vcasp", "ref"}, ranges, bottom, 0.0)
-    mim(block, positions["vss"] - 0.5 - cap[0], cap_y, cap, positions["vss"], positions["out"])
+    ranges = {"common": (pair_tracks["common"], pair_tracks["common"]), "mirror": (bottom, out_high - 2 * step),
+              "fold_out": (pair_tracks["fold_out"], channel["fold_out"]), "fold_mirror": (pair_tracks["fold_mirror"], channel["fold_mirror"]),
+              "out": (min(tracks["out"], jump_out), max(cap_y + cap[1] / 2, out_high)),
+              "in": (min(jump_in, pair_tracks["in"]), max(jump_in, pair_tracks["in"]))}
+    for net in order:
+        block.spine(net, at[net], *ranges.get(net, (bottom, 0.0)))
+    mim(block, at["vss"] - 0.5 - cap[0], cap_y, cap, at["vss"], at["out"])
     block.finish()
-    return block, positions, bottom
+    return block, at, {"bottom": bottom, "cap": cap_y + cap[1] / 2}
 
 
 # whole OTA: core between its boosters, bias lines in met4 across the width
 def ota():
     library = gdstk.Library("lahsh", unit=1e-6, precision=5e-9)
-    booster_x = -18.9 - 7.8
-    low_y = -23.0
-    main, marks = core(low_y - 7.4)
-    jumps = {"fold": marks["fold_side"], "pgate": marks["pgate"], "trim": low_y - 13.7, "ngate": low_y - 7.4}
-    upper, upper_at, upper_bottom = boost_p(jumps["fold"], jumps["pgate"])
-    lower, lower_at, lower_bottom = boost_n(jumps["trim"] - low_y, jumps["ngate"] - low_y)
+    lower, lower_at, lower_marks = boost_n()
+    main, marks = core(None)
+    upper, upper_at, upper_marks = boost_p(marks["fold_side"], marks["pgate"])
+    low_y = upper_marks["bottom"] - 1.0
+    jumps = {"fold": marks["fold_side"], "pgate": marks["pgate"], "trim": low_y + lower_marks["in"], "ngate": low_y + lower_marks["out"]}
+    main, marks = core(jumps["ngate"])
+    booster_x = -18.9 - max(upper_at.values()) - 0.4
     top = gdstk.Cell("lahsh_ota")
     top.add(gdstk.Reference(main.cell))
     for cell, y in ((upper.cell, 0.0), (lower.cell, low_y)):
@@ -564,7 +561,6 @@ def ota():
         """Every spine of a net in top coordinates"""
         found = [(x, y0, y1) for name, x, y0, y1 in main.spines if name == net]
         for block, y, suffix in ((upper, 0.0, "p"), (lower, low_y, "n")):
-            local = {"ref": "ref" + suffix}.get(net, net)
             for name, x, y0, y1 in block.spines:
                 if {"ref": "ref" + suffix}.get(name, name) == net:
                     found += [(booster_x + x, y + y0, y + y1), (-booster_x - x, y + y0, y + y1)]
@@ -585,13 +581,17 @@ def ota():
             xs = [sign * (booster_x + at[booster_net]), sign * core_x]
             line(name(core_net), y, [(x, y, y) for x in xs])
 
-    # bias lines
-    for net, y in (("vdd", -5.0), ("vss", -6.0), ("vbp", -7.0), ("vtail", -8.0), ("vcasp", -9.0), ("refp", -10.0),
-                   ("vdd", -32.0), ("vss", -33.0), ("vbp", -34.0), ("vbn", -35.0), ("vcasn", -38.5), ("refn", -39.5)):
+    # bias lines, clear of the jumpers and capacitor straps
+    taken = [*jumps.values(), upper_marks["cap"], low_y + lower_marks["cap"]]
+    free = [y for y in (-0.5 - 0.9 * index for index in range(80)) if all(abs(y - other) > 0.8 for other in taken)]
+    upper_y = [y for y in free if y > upper_marks["bottom"] + 0.5][:6]
+    lower_y = [y for y in free if low_y + lower_marks["bottom"] + 0.5 < y < low_y - 0.5][:6]
+    for net, y in zip(("vdd", "vss", "vbp", "vtail", "vcasp", "refp"), upper_y):
+        label(top, net, "met4", line(net, y, spines(net)), y)
+    for net, y in zip(("vdd", "vss", "vbp", "vbn", "vcasn", "refn"), lower_y):
         left = line(net, y, spines(net))
-        if net in ("vdd", "vss", "vbp") and y < -20:
-            continue
-        label(top, net, "met4", left, y)
+        if net not in ("vdd", "vss", "vbp"):
+            label(top, net, "met4", left, y)
 
     # ports on the core's spines
     for net, x, y in (("inp", -1.4, marks["inp_high"]), ("inn", 1.4, marks["inn_high"]), ("outp", -13.3, marks["fold_side"] - 0.5),

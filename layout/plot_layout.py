@@ -24,8 +24,11 @@ def main(gds, png):
     for node in view.each_layer():
         info = layout.get_info(node.layer_index()) if node.layer_index() >= 0 else None
         node.visible = info is not None and (info.layer, info.datatype) in SHOWN
-    view.zoom_fit()
-    view.save_image_with_options(png, 1400, 1000, 0, 0, 0, view.box(), False)
+    box = layout.top_cell().dbbox().enlarged(1.0, 1.0)
+    view.zoom_box(box)
+    width = 1400
+    height = int(width * box.height() / box.width())
+    view.save_image_with_options(png, width, height, 0, 0, 0, box, False)
     print(f"plot: wrote {png} ({os.path.getsize(png) // 1024} kB)")
     return 0
 
