@@ -323,7 +323,7 @@ def core(ngate_jump):
     upper = dummies(real, ["vbp"] * 23, "vdd")
     lower = dummies(swapped(real), ["vbp"] * 23, "vdd")
     top_y = -0.95 - size[0]
-    channel = {"vdd": top_y - 0.45, "fold_p": top_y - 0.95, "fold_n": top_y - 1.45}
+    channel = {"fold_p": top_y - 0.45, "vdd": top_y - 0.95, "fold_n": top_y - 1.45}
     bottom_y = top_y - 1.9 - size[0]
     vbp_low = bottom_y - 0.95
     x = -extent(size, upper[0]) / 2 + 0.04
