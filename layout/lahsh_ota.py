@@ -132,17 +132,19 @@ def contact_column(block, x, y0, y1, cut, pitch):
     return start, start + span
 
 
-def mos(block, kind, x, y, size, diffs, gates, tracks, tap=None, flip=False, gate_tracks=None, reach=None):
+def mos(block, kind, x, y, size, diffs, gates, tracks, tap=None, flip=False, gate_tracks=None, reach=None, tight=False):
     """Fingered MOS: diffusion from (x, y), one finger per gate, nets of each diffusion and gate.
 
     A pair (left, right) in diffs breaks the diffusion there. tracks maps each net to its met2
-    track y, gate_tracks overrides it for gates, and reach stretches a net's track to its spine. Straps of
+    track y, gate_tracks overrides it for gates, and reach stretches a net's track to its spine;
+    tight tracks end at their last strap instead of running along the whole row. Straps of
     diffusions go to the side of their tracks, gates to the other side through a pad row;
     gates named as the tap are row-end dummies and reach the tap in li. flip puts the gate
     pads above the diffusion. Returns the outline of diffusion and taps.
     """
     width, length = size
     gate_tracks = {**tracks, **(gate_tracks or {})}
+    first_strap = len(block.straps)
     count = len(gates)
     assert len(diffs) == count + 1
     assert count == 1 or SD - max(0, 0.27 - length) >= 0.21
@@ -173,11 +175,12 @@ def mos(block, kind, x, y, size, diffs, gates, tracks, tap=None, flip=False, gat
         block.rect("diff", left, y, end, top)
     block.rect(implant, x - TAP_GAP / 2, y - 0.125, right + TAP_GAP / 2, top + 0.125)
 
-    # source and drain columns
+    # source and drain columns; li carries the finger current, so met1 covers only the half nearest the tracks
+    strapped = max(0.3, width / 2)
     for column, net in columns:
         assert (tracks[net] < y) == flip, f"{block.cell.name}: track of {net} is on the gate side"
         licon = contact_column(block, column, y + 0.06, top - 0.06, "licon", 0.34)
-        mcon = contact_column(block, column, y + 0.06, top - 0.06, "mcon", 0.36)
+        mcon = contact_column(block, column, *((y + 0.06, y + strapped) if flip else (top - strapped, top - 0.06)), "mcon", 0.36)
         block.rect("li", column - 0.085, min(licon[0] - 0.08, mcon[0]), column + 0.085, max(licon[1] + 0.08, mcon[1]))
         strap(block, column, mcon, net, tracks)
 
@@ -221,6 +224,10 @@ def mos(block, kind, x, y, size, diffs, gates, tracks, tap=None, flip=False, gat
     used |= {(net, gate_tracks[net]) for index, net in enumerate(gates) if not (net == tap and index in (0, count - 1))}
     for net, track_y in sorted(used):
         x0, x1 = outline[0] - 0.1, outline[2] + 0.1
+        if tight:
+            ends = [x for one in block.straps[first_strap:] if one[0] == net for x in (one[1], one[2])
+                    if one[3] <= track_y <= one[4]]
+            x0, x1 = min(ends) - 0.1, max(ends) + 0.1
         if reach and net in reach:
             x0, x1 = min(x0, reach[net] - 0.3), max(x1, reach[net] + 0.3)
         block.track(net, x0, x1, track_y)
@@ -427,7 +434,7 @@ def core(ngate_jump):
 
 
 def booster_spines(order):
-    """Spine x of each booster net, the first kept clear of the capacitor"""
+    """Spine x of each booster net: inner nets over the devices, a bias spine between the two fold nets"""
     return {net: -0.5 + index * BOOST_SPINE + (0.4 if index else 0) for index, net in enumerate(order)}
 
 
@@ -436,9 +443,9 @@ def boost_n():
     block = Block("lahsh_boost_n")
     tail, pair, sink = SIZES["bn_tail"], SIZES["bn_input"], SIZES["bn_sink"]
     cas, load = SIZES["bn_cas"], SIZES["bn_load"]
-    order = ["vss", "vdd", "vbp", "vbn", "vcasn", "ref", "common", "mirror", "fold_out", "fold_mirror", "out", "in"]
+    order = ["vss", "fold_out", "vdd", "fold_mirror", "vbp", "mirror", "vbn", "common", "vcasn", "ref", "out", "in"]
     at = booster_spines(order)
-    draw = partial(mos, block, reach=at)
+    draw = partial(mos, block, reach=at, tight=True)
     x, step = TAP_GAP + TAP_WIDTH, BOOST_PITCH
 
     # tail and mirror load in the vdd well
@@ -489,9 +496,9 @@ def boost_p(jump_in, jump_out):
     block = Block("lahsh_boost_p")
     source, cas, pair = SIZES["bp_source"], SIZES["bp_cas"], SIZES["bp_input"]
     tail, load = SIZES["bp_tail"], SIZES["bp_load"]
-    order = ["vss", "vdd", "vbp", "vtail", "vcasp", "ref", "common", "mirror", "fold_out", "fold_mirror", "out", "in"]
+    order = ["vss", "fold_out", "vdd", "fold_mirror", "vbp", "mirror", "vtail", "common", "vcasp", "ref", "out", "in"]
     at = booster_spines(order)
-    draw = partial(mos, block, reach=at)
+    draw = partial(mos, block, reach=at, tight=True)
     x, step = TAP_GAP + TAP_WIDTH, BOOST_PITCH
 
     # fold sources in the vdd well
