@@ -1,6 +1,10 @@
-Booster local loops of the OTA, Tian probes on the positive side
-.param vdd=1.8
+Booster local loops of the drawn OTA, Tian probes on the positive side
+* benches/booster_loop.py puts this deck behind the corner's header and the extracted OTA, and
+* adds lahsh_ota_probed: the extracted OTA with each cascode gate of the positive side moved
+* onto a probe (node gate_cut_n or gate_cut_p), so every wire and device capacitance of the drawn booster loops is in the loop.
 .param vac_n=0 iac_n=0 vac_p=0 iac_p=0
+.include $ROOT/cells/lahsh_bias.spice
+.include $ROOT/cells/lahsh_trimdac.spice
 
 * supply and reference
 vsupply vdd 0 {vdd}
@@ -12,26 +16,7 @@ vvcm vcm_source 0 0.9
 rvcm vcm_source vcm 50
 
 xbias iref en vss vcmx cmfb_ref trim_bias vbp vbn vtail vcasn vcasp refn refp cal_start vdd vss lahsh_bias
-
-* core and boosters come from the OTA schematic, since the probes need them apart
-.include $ROOT/cells/lahsh_ota.spice
-
-* OTA composed as in lahsh_ota, with probes between booster output and cascode gate
-xcore inp inn outp outn cmfb trimp trimn fold_p fold_n ngate_p ngate_n pgate_p pgate_n vbp vbn vtail vdd vss lahsh_ota_core
-xboost_np trimp refn ngate_p_drive vbp vbn vcasn vdd vss lahsh_boost_n
-xboost_nn trimn refn ngate_n vbp vbn vcasn vdd vss lahsh_boost_n
-xboost_pp fold_p refp pgate_p_drive vbp vtail vcasp vdd vss lahsh_boost_p
-xboost_pn fold_n refp pgate_n vbp vtail vcasp vdd vss lahsh_boost_p
-cwire_ngate_p ngate_p vss 3f
-cwire_ngate_n ngate_n vss 3f
-cwire_pgate_p pgate_p vss 3f
-cwire_pgate_n pgate_n vss 3f
-
-* probes: b is the cascode gate, a the booster output
-vprobe_n ngate_p ngate_p_drive dc 0 ac {vac_n}
-iprobe_n 0 ngate_p dc 0 ac {iac_n}
-vprobe_p pgate_p pgate_p_drive dc 0 ac {vac_p}
-iprobe_p 0 pgate_p dc 0 ac {iac_p}
+xota inp inn outp outn cmfb trimp trimn vbp vbn vtail vcasn vcasp refn refp vdd vss lahsh_ota_probed
 
 * trim DAC at mid-code 100000, bits through 1 kohm
 vcode_high code_high 0 {vdd}
@@ -67,7 +52,7 @@ ecm cmfb_drive 0 vol='v(cmfb_ref) + 10*((v(outp)+v(outn))/2 - v(vcm))'
 rcm cmfb_drive cmfb 1e12
 ccm cmfb 0 1
 
-.save v(ngate_p) v(pgate_p) i(vprobe_n) i(vprobe_p)
+.save v(xota.gate_cut_n) v(xota.gate_cut_p) v.xota.vprobe_n#branch v.xota.vprobe_p#branch
 .control
 set num_threads=1
 set wr_singlescale
@@ -77,15 +62,15 @@ set wr_vecnames
 alterparam vac_n=1
 reset
 ac dec 40 1k 20g
-let probe_v = v(ngate_p)
-let probe_i = i(vprobe_n)
+let probe_v = v(xota.gate_cut_n)
+let probe_i = i(v.xota.vprobe_n)
 wrdata loop_n_v.txt probe_v probe_i
 alterparam vac_n=0
 alterparam iac_n=1
 reset
 ac dec 40 1k 20g
-let probe_v = v(ngate_p)
-let probe_i = i(vprobe_n)
+let probe_v = v(xota.gate_cut_n)
+let probe_i = i(v.xota.vprobe_n)
 wrdata loop_n_i.txt probe_v probe_i
 
 * P booster, voltage then current injection
@@ -93,15 +78,15 @@ alterparam iac_n=0
 alterparam vac_p=1
 reset
 ac dec 40 1k 20g
-let probe_v = v(pgate_p)
-let probe_i = i(vprobe_p)
+let probe_v = v(xota.gate_cut_p)
+let probe_i = i(v.xota.vprobe_p)
 wrdata loop_p_v.txt probe_v probe_i
 alterparam vac_p=0
 alterparam iac_p=1
 reset
 ac dec 40 1k 20g
-let probe_v = v(pgate_p)
-let probe_i = i(vprobe_p)
+let probe_v = v(xota.gate_cut_p)
+let probe_i = i(v.xota.vprobe_p)
 wrdata loop_p_i.txt probe_v probe_i
 echo "booster_loop: wrote loop_n_v.txt loop_n_i.txt loop_p_v.txt loop_p_i.txt"
 .endc

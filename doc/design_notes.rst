@@ -145,8 +145,68 @@ Bootstrapped switch stress
    taken. The next step is a discharge path for g and ct whose current is
    limited while g is above vdd, with the non-overlap rebalanced around it.
 
+Layout of the boosted OTA
+-------------------------
+
+The figures in this section come from ``signoff extract`` and
+``signoff sim`` runs on the extracted OTA (``parasitics = "c"``) unless an
+entry says otherwise.
+
+Cascode fingers
+   The P cascodes (W=74) and N cascodes (W=24) were single devices in the
+   schematic. They are drawn as 16 fingers of 4.625 um and 6 fingers of
+   4 um, and the schematic gives them as m=16 and m=6, so that LVS and the
+   models see the same finger width.
+
+Row-end dummies
+   The first dummies beside a lone drain (fold sources, sinks, the upper
+   tail row and the input pair) shared that drain and had their gate on the
+   rail. LVS kept them as extra devices (30 NMOS classes against 27), since a
+   dummy is dropped only when its drain, gate and source are one net. Each
+   such dummy now sits on its own diffusion island 0.27 um away with every
+   terminal on the rail. Beside a rail the dummy shares the row's diffusion.
+
+Strap collisions
+   Offsetting the second fold-source row by half a pitch put one row's
+   well-tap strap on the other row's drain strap and shorted fold_p to vdd.
+   The script now checks met1 straps, met2 tracks and met3 spines of
+   different nets for overlap before it writes the GDS.
+
+Latch-up spacing
+   Magic's LU.3 flagged fold-source diffusion more than 15 um from an N tap
+   when the rows had taps only at their ends. A well tap strip now runs
+   between the two rows, tied in li to the end taps.
+
+Booster inner wiring
+   With tracks at a 0.5 um pitch across the booster's width, each booster
+   inner net carried 10 to 13 fF, and ``booster_loop`` at ff_cold with those
+   added as lumped capacitors to the schematic loop gave 58.75 deg for the P
+   booster. The booster tracks are now at a 0.7 um pitch and end at their
+   last strap, the inner spines lie over their devices, and fingers carry
+   met1 only over the half nearest their tracks. The inner nets are now 5 to
+   7.5 fF and fold_p is 51 fF instead of 61 fF.
+
+Booster loops on the drawn OTA
+   Once the wire estimates left ``cells/lahsh_ota.spice``, a loop composed
+   from the schematic would have had no wiring at all. ``booster_loop`` is
+   now a command bench (``benches/booster_loop.py``) that copies the
+   extracted OTA, moves every cascode finger's gate of the positive side
+   onto a Tian probe, checks that the fingers cut add up to the cascode's
+   width, and runs the loop with every drawn wire in it. The worst margins
+   are 65.6 deg (N) and 62.7 deg (P) at ff_cold. The node names of the cut
+   gates avoid the probe's own name, because ngspice 45 did not save the
+   node ``xota.probe_n_gate`` by name next to a source ``vprobe_n`` in the
+   same subcircuit.
+
+Bench fixture cells
+   ``ota_ac`` needs ``lahsh_bias`` and ``lahsh_trimdac``. Listed as cells
+   without layout in the OTA's configuration, they made ``ota_gain`` count
+   as met on the schematic only, so the row failed. They are given to that
+   configuration as spice include files, and the row is judged on the
+   extracted OTA.
+
 Calibration logic
------------------
+-------------------
 
 Cycle counts
    The first search ended after 66 cycles. A reset of two cycles after the
