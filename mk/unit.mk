@@ -2,7 +2,7 @@
 
 CORNER ?= tt
 UNIT_SEEDS ?= 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
-UNIT_BUILD := build/unit/$(CORNER)
+UNIT_BUILD ?= build/unit/$(CORNER)
 UNIT_LIB := $(or $(PDK_ROOT),/opt/pdk)/sky130A/libs.tech/combined/sky130.lib.spice
 UNIT_BENCHES := $(filter-out benches/unit/latch_offset.sp,$(sort $(wildcard benches/unit/*.sp)))
 UNIT_CELLS := $(filter-out cells/lahsh_th.spice,$(sort $(wildcard cells/lahsh_*.spice)))
@@ -12,7 +12,10 @@ UNIT_CORNER_tt := tt 1.8 27
 UNIT_CORNER_ss_cold := ss 1.7 -10
 UNIT_CORNER_ss_hot := ss 1.7 70
 UNIT_CORNER_ff_cold := ff 1.9 -10
-UNIT_SETTING := $(or $(UNIT_CORNER_$(CORNER)),$(error unit: unknown CORNER $(CORNER)))
+
+# crossings take their setting and passives from crossings/lahsh.toml
+UNIT_CROSSING := $(if $(UNIT_CORNER_$(CORNER)),,$(CORNER))
+UNIT_SETTING := $(or $(UNIT_CORNER_$(CORNER)),$(shell python3 crossings/corners.py setting $(CORNER)),$(error unit: unknown CORNER $(CORNER)))
 UNIT_SECTION := $(word 1,$(UNIT_SETTING))
 UNIT_VDD := $(word 2,$(UNIT_SETTING))
 UNIT_TEMP := $(word 3,$(UNIT_SETTING))
@@ -21,7 +24,7 @@ UNIT_TEMP := $(word 3,$(UNIT_SETTING))
 define unit_deck
 { head -n 1 $(1); \
   if [ -n "$(4)" ]; then echo ".option seed=$(4)"; fi; \
-  echo ".lib $(UNIT_LIB) $(3)"; \
+  $(if $(UNIT_CROSSING),python3 crossings/corners.py models $(UNIT_CROSSING) $(if $(filter %_mm,$(3)),--mismatch) || exit 1,echo ".lib $(UNIT_LIB) $(3)"); \
   echo ".temp $(UNIT_TEMP)"; \
   echo ".param vdd=$(UNIT_VDD)"; \
   for cell in $(UNIT_CELLS); do echo ".include $(CURDIR)/$$cell"; done; \
@@ -35,22 +38,38 @@ if grep -qE "[Ee]rror:|failed" $(1).log; then echo "unit: $(1) has errors, see $
 grep -E "^[a-z0-9_]+ += [-+0-9.eE]+$$" $(1).log || { echo "unit: $(1) printed no figures"; exit 1; }
 endef
 
-.PHONY: unit
+.PHONY: unit unit_one
+
+# unit_plain NAME: one deck at CORNER
+define unit_plain
+echo "unit: running $(1) at $(CORNER)"; \
+$(call unit_deck,benches/unit/$(1).sp,$(UNIT_BUILD)/$(1).sp,$(UNIT_SECTION),); \
+( $(call unit_run,$(1)) )
+endef
+
+# unit_offsets: latch_offset with mismatch, one run a seed, then mean, sigma and worst
+define unit_offsets
+offsets=""; for seed in $(UNIT_SEEDS); do \
+  name=latch_offset_seed$$seed; \
+  echo "unit: running latch_offset at $(CORNER) with mismatch, seed $$seed"; \
+  $(call unit_deck,benches/unit/latch_offset.sp,$(UNIT_BUILD)/$$name.sp,$(UNIT_SECTION)_mm,$$seed); \
+  value=$$( ( $(call unit_run,$$name) ) | sed -n 's/^latch_offset_mv = //p'); \
+  [ -n "$$value" ] || { echo "unit: $$name gave no offset"; exit 1; }; \
+  echo "latch_offset_seed$${seed}_mv = $$value"; offsets="$$offsets $$value"; \
+done; \
+echo $$offsets | awk '{ for (i = 1; i <= NF; i++) { sum += $$i; square += $$i * $$i; if ($$i < 0 ? -$$i > worst : $$i > worst) worst = ($$i < 0 ? -$$i : $$i) } \
+  mean = sum / NF; printf "latch_offset_mean_mv = %.3f\nlatch_offset_sigma_mv = %.3f\nlatch_offset_worst_mv = %.3f\n", mean, sqrt(square / NF - mean * mean), worst }'
+endef
+
 unit:
 	@mkdir -p $(UNIT_BUILD)
 	@set -e; for deck in $(UNIT_BENCHES); do \
 	  name=$$(basename $$deck .sp); \
-	  echo "unit: running $$name at $(CORNER)"; \
-	  $(call unit_deck,$$deck,$(UNIT_BUILD)/$$name.sp,$(UNIT_SECTION),); \
-	  ( $(call unit_run,$$name) ); \
+	  $(call unit_plain,$$name); \
 	done
-	@set -e; offsets=""; for seed in $(UNIT_SEEDS); do \
-	  name=latch_offset_seed$$seed; \
-	  echo "unit: running latch_offset at $(CORNER) with mismatch, seed $$seed"; \
-	  $(call unit_deck,benches/unit/latch_offset.sp,$(UNIT_BUILD)/$$name.sp,$(UNIT_SECTION)_mm,$$seed); \
-	  value=$$( ( $(call unit_run,$$name) ) | sed -n 's/^latch_offset_mv = //p'); \
-	  [ -n "$$value" ] || { echo "unit: $$name gave no offset"; exit 1; }; \
-	  echo "latch_offset_seed$${seed}_mv = $$value"; offsets="$$offsets $$value"; \
-	done; \
-	echo $$offsets | awk '{ for (i = 1; i <= NF; i++) { sum += $$i; square += $$i * $$i; if ($$i < 0 ? -$$i > worst : $$i > worst) worst = ($$i < 0 ? -$$i : $$i) } \
-	  mean = sum / NF; printf "latch_offset_mean_mv = %.3f\nlatch_offset_sigma_mv = %.3f\nlatch_offset_worst_mv = %.3f\n", mean, sqrt(square / NF - mean * mean), worst }'
+	@set -e; $(call unit_offsets)
+
+# one bench by UNIT_NAME, latch_offset with its seeds
+unit_one:
+	@mkdir -p $(UNIT_BUILD)
+	@set -e; $(if $(filter latch_offset,$(UNIT_NAME)),$(call unit_offsets),$(if $(wildcard benches/unit/$(UNIT_NAME).sp),$(call unit_plain,$(UNIT_NAME)),echo "unit: no bench benches/unit/$(UNIT_NAME).sp"; exit 1))
