@@ -20,7 +20,7 @@ sim: setup rtl
 
 # measurement and logic tests
 test: setup rtl
-	python3 -m pytest -q tests
+	python3 -m pytest -q tests crossings
 	$(MAKE) -s --no-print-directory logic_test
 
 clean:

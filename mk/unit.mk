@@ -32,9 +32,11 @@ define unit_deck
 endef
 
 # unit_run NAME: run NAME.sp in UNIT_BUILD, print its figures, fail on any error or failed measure
+# A failed dynamic gmin step is a note: ngspice goes on to true gmin and source stepping, and
+# prints another "failed" line if those fail too.
 define unit_run
 cd $(UNIT_BUILD) && ngspice -b $(1).sp > $(1).log 2>&1 || { echo "unit: $(1) failed, see $(UNIT_BUILD)/$(1).log"; exit 1; }; \
-if grep -qE "[Ee]rror:|failed" $(1).log; then echo "unit: $(1) has errors, see $(UNIT_BUILD)/$(1).log"; exit 1; fi; \
+if grep -E "[Ee]rror:|failed" $(1).log | grep -qvx "Warning: Dynamic gmin stepping failed"; then echo "unit: $(1) has errors, see $(UNIT_BUILD)/$(1).log"; exit 1; fi; \
 grep -E "^[a-z0-9_]+ += [-+0-9.eE]+$$" $(1).log || { echo "unit: $(1) printed no figures"; exit 1; }
 endef
 
