@@ -17,6 +17,7 @@ DECK = ROOT / "benches" / "booster_loop.sp"
 
 # cascode gate net, probe name, total cascode width in the schematic (um)
 CUTS = [("ngate_p", "n", 24.0), ("pgate_p", "p", 74.0)]
+CORE = "lahsh_ota_core"
 
 
 class CutError(Exception):
@@ -40,21 +41,37 @@ def subcircuit(text, name):
     return lines[start:end + 1]
 
 
-def cut(lines, name):
-    """The subcircuit renamed to name, each cascode gate moved onto a probe; widths of the cut devices"""
+def mos_width(line):
+    """Total width of a MOS line, copies counted"""
+    width = re.search(r"\bw=([0-9.eE+-]+)", line, re.I)
+    if width is None:
+        raise CutError(f"no width on {line.split()[0]}")
+    copies = re.search(r"\bm=([0-9]+)", line, re.I)
+    return float(width.group(1)) * (int(copies.group(1)) if copies else 1)
+
+
+def is_mos(words):
+    return len(words) > 5 and words[0][0] in "Xx" and "fet" in words[5]
+
+
+def cut(lines, name, core=None):
+    """The subcircuit renamed to name, each cascode gate moved onto a probe; widths of the cut devices
+
+    A flat (extracted) OTA is cut at the gate of every cascode finger. A schematic OTA is cut at the
+    cascode-gate ports of its core instance; core gives the core's lines, for the widths."""
     header = lines[0].split()
     out = [" ".join([header[0], name] + header[2:])]
     widths = {tag: 0.0 for _, tag, _ in CUTS}
     for line in lines[1:-1]:
         words = line.split()
-        is_mos = words and words[0][0] in "Xx" and len(words) > 5 and "fet" in words[5]
         for net, tag, _ in CUTS:
-            if is_mos and words[2] == net:
-                width = re.search(r"\bw=([0-9.eE+-]+)", line)
-                if width is None:
-                    raise CutError(f"no width on {words[0]}")
-                widths[tag] += float(width.group(1))
+            if is_mos(words) and words[2] == net:
+                widths[tag] += mos_width(line)
                 words[2] = f"gate_cut_{tag}"
+            elif core is not None and words and words[0][0] in "Xx" and words[-1] == CORE and net in words:
+                words = [f"gate_cut_{tag}" if word == net else word for word in words]
+                widths[tag] += sum(mos_width(inner) for inner in core[1:-1]
+                                   if is_mos(inner.split()) and inner.split()[2] == net)
         out.append(" ".join(words))
     for net, tag, _ in CUTS:
         # the probe runs from the cascode gate (b) to the booster output (a)
@@ -71,7 +88,9 @@ def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     print("booster_loop: breaking the booster loops at the cascode gates of the drawn OTA", file=sys.stderr)
-    probed, widths = cut(subcircuit(netlist, "lahsh_ota"), "lahsh_ota_probed")
+    core = subcircuit(netlist, CORE) if f".subckt {CORE} " in netlist.lower() else None
+    print(f"booster_loop: the OTA is {'a schematic' if core else 'flat, as extracted'}", file=sys.stderr)
+    probed, widths = cut(subcircuit(netlist, "lahsh_ota"), "lahsh_ota_probed", core)
     print(f"booster_loop: cut {widths['n']:.2f} um of N and {widths['p']:.2f} um of P cascode", file=sys.stderr)
     (folder / "probed.spice").write_text("\n".join(probed) + "\n")
 

@@ -65,3 +65,32 @@ def test_missing_or_garbled_netlist_fails():
     garbled = NETLIST.replace("w=37 l=0.3\nX3", "l=0.3\nX3")
     with pytest.raises(booster_loop.CutError):
         booster_loop.cut(booster_loop.subcircuit(garbled, "lahsh_ota"), "lahsh_ota_probed")
+
+
+def test_cut_counts_copies_of_a_schematic_device():
+    print("the schematic's cascodes: W=4 m=6 and W=4.625 m=16")
+    schematic = """.subckt lahsh_ota outp vss
+xncas_p outp ngate_p trimp vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 m=6 mult=6 ad=1 as=1 pd=1 ps=1
+xpcas_p outp pgate_p fold_p fold_p sky130_fd_pr__pfet_01v8 W=4.625 L=0.3 m=16 mult=16 ad=1 as=1 pd=1 ps=1
+.ends lahsh_ota
+"""
+    _, widths = booster_loop.cut(booster_loop.subcircuit(schematic, "lahsh_ota"), "lahsh_ota_probed")
+    assert widths == {"n": pytest.approx(24.0), "p": pytest.approx(74.0)}
+
+
+def test_schematic_is_cut_at_the_core_ports():
+    print("a schematic OTA: core instance ports moved onto the probes, boosters left on the gate nets")
+    schematic = """.subckt lahsh_ota_core outp ngate_p pgate_p vss
+xncas_p outp ngate_p trimp vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 m=6 mult=6 ad=1 as=1 pd=1 ps=1
+xpcas_p outp pgate_p fold_p fold_p sky130_fd_pr__pfet_01v8 W=4.625 L=0.3 m=16 mult=16 ad=1 as=1 pd=1 ps=1
+.ends lahsh_ota_core
+.subckt lahsh_ota outp vss
+xcore outp ngate_p pgate_p vss lahsh_ota_core
+xboost_np trimp refn ngate_p vss lahsh_boost_n
+.ends lahsh_ota
+"""
+    core = booster_loop.subcircuit(schematic, "lahsh_ota_core")
+    probed, widths = booster_loop.cut(booster_loop.subcircuit(schematic, "lahsh_ota"), "lahsh_ota_probed", core)
+    assert widths == {"n": pytest.approx(24.0), "p": pytest.approx(74.0)}
+    assert "xcore outp gate_cut_n gate_cut_p vss lahsh_ota_core" in probed
+    assert "xboost_np trimp refn ngate_p vss lahsh_boost_n" in probed
