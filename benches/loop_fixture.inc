@@ -44,10 +44,10 @@ ecmfb cmfb_dc 0 vol='v(xth.cmfb_ref) + (v(voutp) + v(voutn))/2 - v(vcm)'
 rcmfb cmfb_dc cmfb 1e9
 
 * The boost capacitors of the closed flip switches hold their charge only in a
-* transient. Their stand-ins put the top plate 0.85 vdd above the bottom plate,
-* a little below the 0.87 vdd that the settle bench shows at tt, so Ron is not
-* flattered.
-eboost_p boost_p_dc 0 vol='v(xth.xflip_p.cb) + 0.85*{vdd}'
-eboost_n boost_n_dc 0 vol='v(xth.xflip_n.cb) + 0.85*{vdd}'
+* transient. Their stand-ins put the top plate 0.70 vdd above the bottom plate,
+* a little below the 0.72 to 0.73 vdd that the switch stress bench shows over
+* the corners, so Ron is not flattered.
+eboost_p boost_p_dc 0 vol='v(xth.xflip_p.cb) + 0.70*{vdd}'
+eboost_n boost_n_dc 0 vol='v(xth.xflip_n.cb) + 0.70*{vdd}'
 rboost_p boost_p_dc xth.xflip_p.ct 1e9
 rboost_n boost_n_dc xth.xflip_n.ct 1e9

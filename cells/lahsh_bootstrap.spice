@@ -1,37 +1,41 @@
 * LAHSH bootstrapped switch
 
 * Internal nodes: g switch gate, ct and cb boost capacitor top and bottom, gp gate of the top
-* transfer PMOS. While on, g = in + about 0.85 vdd.
+* transfer PMOS, discharge the end of the gate discharge path. While on, g = in + about 0.73 vdd.
+* The phases swing about 0.14 V inside the rails (lahsh_clkgen), so that no device here sees the
+* whole supply while the switch is off.
 .subckt lahsh_bootstrap in out phi phi_b vdd vss
 
 * main switch
-xs in g out vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ Ron 32 ohm tt, 37 ohm ss_cold, below the 50 ohm input target
+xs in g out vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ Ron 32 to 35 ohm tt, 41 ohm ss_cold, below the 50 ohm input target
 
 * input to capacitor bottom while on
 xin in g cb vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ cb follows in within 1 ns
 
 * boost capacitor, MIM bottom plate on the driven node cb
-xcap ct cb sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.40 pF, about 4x the gate load of xs and xin (0.1 pF)
+xcap ct cb sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.29 pF, about 3x the gate load of xs and xin (0.1 pF); a boost of 0.73 vdd keeps xoff within the supply at ss_cold
 
 * recharge to vdd while off
-xcharge vdd g ct ct sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ restores 0.4 pF within 5 ns
-xground cb phi_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ grounds cb while off
+xcharge vdd g ct ct sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ restores 0.29 pF within 5 ns
+xground cb phi_b phi vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ cb to the low phase within 15 ns; weak, so that it draws little from in while xin is still on
 
 * capacitor top to switch gate while on
 xtop g gp ct ct sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ charges g (70 fF) in about 0.3 ns, small gate load on gp
 
-* gate of xtop: follows cb while on, ct while off
-* A PMOS starts the turn-on. It stops near |Vtp| above cb, so the charge that gp dumps on cb
-* is small and its gate, at 0 V, never sees cb below vss.
-xpgate_down gp phi_b cb vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ starts the turn-on
-xpgate_keep gp g cb vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak keeper, holds gp at cb when in > vdd - Vth
-xpgate_up gp phi vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ overrides the keeper at turn-off
-xpgate_top gp g ct ct sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ties gp to ct once g falls
+* gate of xtop: ct while off, cb while on
+* The pull-up to ct is released by g itself, so no phase edge races another for gp. No device
+* here ends at vdd or vss: in can sit near 0 V (vcmx while the bias starts), and cb rests at the
+* low phase level, about 0.14 V.
+xpgate_top gp g ct ct sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull-up, released as g rises
+xpgate_down gp phi_b cb vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ starts the turn-on, 3x xpgate_top
+xpgate_keep gp phi cb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ with xpgate_down a gate from gp to cb while on, pulls gp to cb where phi_b is too high for the PMOS
+xpgate_up gp phi phi_b vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turns xtop off at turn-off, so xoff discharges g and not the boost capacitor
 
-* switch gate discharge into phi
-* The discharge path ends at phi, which sits at vdd while on, so xoff never sees more than in
-* across it. A path to vss through a device gated by vdd would see in + Vth.
-xoff g vdd phi vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ g to 0 within 0.5 ns
+* switch gate discharge, current-limited
+* The resistor keeps discharge near vdd - Vth while g falls, so xoff never sees more than
+* g - (vdd - Vth) across it. Straight into phi it would see g - phi, above vdd.
+xoff g vdd discharge vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ wide, so its Vth sets discharge
+xlimit discharge phi vss sky130_fd_pr__res_high_po_0p69 l=3 $ about 1.9 kohm
 
 * wire load estimates
 cwire_g g vss 3f

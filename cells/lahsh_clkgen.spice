@@ -6,6 +6,11 @@ xp out in vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l={l} ad={wp*0.29} as={wp*0.29}
 xn out in vss vss sky130_fd_pr__nfet_01v8 w={wn} l={l} ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ sized by its load
 .ends lahsh_clkgen_inv
 
+.subckt lahsh_clkgen_drive in out high low vdd vss wn=4 wp=8
+xp out in high vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)} $ 2x the NMOS for equal edges
+xn out in low vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ sinks the bootstrap gate charge
+.ends lahsh_clkgen_drive
+
 .subckt lahsh_clkgen_nand a b out vdd vss wn=0.84 wp=0.84
 xpa out a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)} $ parallel pull-up
 xpb out b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)} $ parallel pull-up
@@ -33,31 +38,42 @@ xin_rst2 rst_b rst_t vdd vss lahsh_clkgen_inv
 xin_strobe strobe strobe_b vdd vss lahsh_clkgen_inv
 
 * track chain: early (phi1e), main (phi1), late (phi1s)
-* The long inverter (l=0.8) puts 0.45 ns between phi1e and phi1s falling at tt.
+* The long inverter (l=1.5) puts 0.77 ns between phi1e and phi1s falling at tt (0.58 ns at
+* ff_cold), so each top-plate switch is off before its sampling switch starts to open.
 xtrack ck_b hold_done track0 vdd vss lahsh_clkgen_nor
 xtrack1 track0 track1_b vdd vss lahsh_clkgen_inv
 xtrack2 track1_b track1 vdd vss lahsh_clkgen_inv
-xtrack3 track1 track2_b vdd vss lahsh_clkgen_inv l=0.8
+xtrack3 track1 track2_b vdd vss lahsh_clkgen_inv l=1.5
 xtrack4 track2_b track2 vdd vss lahsh_clkgen_inv
 xtrack5 track2 track3_b vdd vss lahsh_clkgen_inv
 xtrack6 track3_b track3 vdd vss lahsh_clkgen_inv
 
 * non-overlap delay after the last track phase
-* Inverters with l=1.25 set the non-overlap, 1.45 to 1.5 ns at tt.
-xtrack_delay1 track3 track_delay_b vdd vss lahsh_clkgen_inv l=1.25
-xtrack_delay2 track_delay_b track_done vdd vss lahsh_clkgen_inv l=1.25
+* Inverters with l=1.6 set the non-overlap, 2.16 ns at tt and 1.66 ns at ff_cold.
+xtrack_delay1 track3 track_delay_b vdd vss lahsh_clkgen_inv l=1.6
+xtrack_delay2 track_delay_b track_done vdd vss lahsh_clkgen_inv l=1.6
 
 * hold chain
 xhold ck track_done hold0 vdd vss lahsh_clkgen_nor
 xhold1 hold0 hold1_b vdd vss lahsh_clkgen_inv
 xhold2 hold1_b hold1 vdd vss lahsh_clkgen_inv
-xhold_delay1 hold1 hold_delay_b vdd vss lahsh_clkgen_inv l=1.25
-xhold_delay2 hold_delay_b hold_done vdd vss lahsh_clkgen_inv l=1.25
+xhold_delay1 hold1 hold_delay_b vdd vss lahsh_clkgen_inv l=1.6
+xhold_delay2 hold_delay_b hold_done vdd vss lahsh_clkgen_inv l=1.6
+
+* switch phase rails, about 0.14 V inside vdd and vss
+* The bootstrapped switches see their phases against vdd and vss, so a phase that reached a rail
+* would put the whole supply across their devices while they are off. The divider current is
+* 0.1 mA. Each rail is decoupled to its own supply so that it follows supply steps.
+xrail_high vdd rail_high vss sky130_fd_pr__res_high_po_0p69 l=2 $ about 1.4 kohm
+xrail_mid rail_high rail_low vss sky130_fd_pr__res_high_po_0p69 l=32 $ about 15 kohm
+xrail_low rail_low vss vss sky130_fd_pr__res_high_po_0p69 l=2 $ about 1.4 kohm
+xdecouple_high rail_high vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF, supplies the phase edges
+xdecouple_low rail_low vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF, takes the charge of six switch gates
 
 * phi1e: early track, forced high in calibration; phase falls before its complement rises
 xe_gate track1 cal_t phi1e_pre vdd vss lahsh_clkgen_nor wn=0.84 wp=3.36
-xe_drive phi1e_pre phi1e vdd vss lahsh_clkgen_inv wn=4 wp=8 $ sinks the bootstrap gate charge
-xe_drive_b phi1e phi1e_b vdd vss lahsh_clkgen_inv wn=2 wp=4
+xe_drive phi1e_pre phi1e rail_high rail_low vdd vss lahsh_clkgen_drive wn=4 wp=8 $ sinks the bootstrap gate charge
+xe_drive_b phi1e phi1e_b rail_high rail_low vdd vss lahsh_clkgen_drive wn=4 wp=8 $ holds the complement against the kick of its own phase
 
 * phi1: main track, for the CMFB
 xm_drive_b track2 phi1_b vdd vss lahsh_clkgen_inv wn=1 wp=2
@@ -65,8 +81,8 @@ xm_drive phi1_b phi1 vdd vss lahsh_clkgen_inv wn=1 wp=2
 
 * phi1s: late track, held low in calibration
 xs_gate track3 cal_b phi1s_pre vdd vss lahsh_clkgen_nand wn=1.68 wp=1.68
-xs_drive phi1s_pre phi1s vdd vss lahsh_clkgen_inv wn=4 wp=8 $ sinks the bootstrap gate charge
-xs_drive_b phi1s phi1s_b vdd vss lahsh_clkgen_inv wn=2 wp=4
+xs_drive phi1s_pre phi1s rail_high rail_low vdd vss lahsh_clkgen_drive wn=4 wp=8 $ sinks the bootstrap gate charge
+xs_drive_b phi1s phi1s_b rail_high rail_low vdd vss lahsh_clkgen_drive wn=4 wp=8 $ holds the complement against the kick of its own phase
 
 * phi2: hold, runs in calibration
 xh_drive_b hold1 phi2_b vdd vss lahsh_clkgen_inv wn=1 wp=2
@@ -74,8 +90,8 @@ xh_drive phi2_b phi2 vdd vss lahsh_clkgen_inv wn=1 wp=2
 
 * phi2f: hold, held low in calibration
 xf_gate hold1 cal_b phi2f_pre vdd vss lahsh_clkgen_nand wn=1.68 wp=1.68
-xf_drive phi2f_pre phi2f vdd vss lahsh_clkgen_inv wn=4 wp=8 $ sinks the bootstrap gate charge
-xf_drive_b phi2f phi2f_b vdd vss lahsh_clkgen_inv wn=2 wp=4
+xf_drive phi2f_pre phi2f rail_high rail_low vdd vss lahsh_clkgen_drive wn=4 wp=8 $ sinks the bootstrap gate charge
+xf_drive_b phi2f phi2f_b rail_high rail_low vdd vss lahsh_clkgen_drive wn=4 wp=8 $ holds the complement against the kick of its own phase
 
 * phir: rst in calibration, else phi1
 xr_cal cal_t rst_t reset_cal_b vdd vss lahsh_clkgen_nand

@@ -1,197 +1,162 @@
-Bootstrapped switch stress
-* Worst |Vgs|, |Vgd| and |Vds| of every device, 10 MHz phase and a full-scale input. The
-* phases come from the clock generator, which also drives a second switch as in use.
+Bootstrapped switch stress, boost and turn-off order
+* The clock generator drives the switches as in use: a top-plate pair at vcmx on phi1e, a sampling
+* pair with a full-scale input on phi1s and a flip pair on phi2f, all on the same bottom plates.
 
 * supply
 vsupply vdd 0 {vdd}
 vground vss 0 0
 
-* 10 MHz clk through 50 ohm into the clock generator; the switch runs on phi1s
+* 10 MHz clk through 50 ohm; track from 20 ns, hold from 70 ns in every 100 ns
 vclk clk_source 0 pulse(0 {vdd} 20n 100p 100p 49.9n 100n)
 rclk clk_source clk 50
 vcontrol control 0 0
-xclock clk control control control phi1 phi1_b phi1e phi1e_b phi phi_b phi2 phi2_b phi2f phi2f_b
+xclock clk control control control phi1 phi1_b phi1e phi1e_b phi1s phi1s_b phi2 phi2_b phi2f phi2f_b
 + phir phir_b latch_clk vdd vss lahsh_clkgen
 
 * input 0.9 V +- 0.25 V through 50 ohm
 vsignal signal 0 sin(0.9 0.25 1.37e6)
 rsignal signal in 50
-xswitch in out phi phi_b vdd vss lahsh_bootstrap
-xpartner in partner_out phi phi_b vdd vss lahsh_bootstrap
-cpartner partner_out 0 1p
+xsample in bottom phi1s phi1s_b vdd vss lahsh_bootstrap
+xsample_partner in partner_bottom phi1s phi1s_b vdd vss lahsh_bootstrap
 
-* load, 1 pF hold capacitor
-xload out vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+* top-plate switches at vcmx: 1.18 V, the top of its range over the corners, behind the 13 kohm
+* of the bias diode and its 3.2 pF
+vlevel level 0 1.18
+rlevel level vcmx 13k
+cdecouple vcmx 0 3.2p
+xtop vcmx top phi1e phi1e_b vdd vss lahsh_bootstrap
+xtop_partner vcmx partner_top phi1e phi1e_b vdd vss lahsh_bootstrap
 
-.save v(in) v(out) v(phi) v(phi_b) v(vdd) v(vss) v(xswitch.g) v(xswitch.ct) v(xswitch.cb) v(xswitch.gp)
+* flip switches from an output held at 0.9 V
+voutput output_level 0 0.9
+routput output_level output 50
+xflip output bottom phi2f phi2f_b vdd vss lahsh_bootstrap
+xflip_partner output partner_bottom phi2f phi2f_b vdd vss lahsh_bootstrap
+
+* sampling capacitors
+xcap top bottom sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcap_partner partner_top partner_bottom sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+
+* operating point guess: boost capacitors charged, as after an off phase
+* Without it the operating point needs true gmin stepping at ss_hot.
+.nodeset v(xsample.ct)={vdd} v(xsample.gp)={vdd} v(xsample_partner.ct)={vdd} v(xsample_partner.gp)={vdd} v(xtop.ct)={vdd} v(xtop.gp)={vdd} v(xtop_partner.ct)={vdd} v(xtop_partner.gp)={vdd}
++ v(xflip.ct)={vdd} v(xflip.gp)={vdd} v(xflip_partner.ct)={vdd} v(xflip_partner.gp)={vdd}
+
 .control
 set num_threads=1
-tran 20p 1.5u
-let worst = 0
-* xs: d in, g g, s out
-let stress = abs(v(xswitch.g) - v(out))
-meas tran xs_gs max stress
-if xs_gs > worst
-  let worst = xs_gs
+set devices = ( xs xin xground xpgate_keep xoff xcharge xtop xpgate_down xpgate_up xpgate_top )
+set nmos_model = ".msky130_fd_pr__nfet_01v8"
+set pmos_model = ".msky130_fd_pr__pfet_01v8"
+save v(vdd) v(clk) v(in) v(vcmx) v(output) v(phi1e) v(phi1s) v(phi2f)
+foreach switch xsample xtop xflip
+  save v({$switch}.g) v({$switch}.ct) v({$switch}.cb) v({$switch}.gp)
+  let count = 0
+  foreach device $devices
+    let count = count + 1
+    set model = $nmos_model
+    if count > 5
+      set model = $pmos_model
+    end
+    save @m.{$switch}.{$device}{$model}[vgs] @m.{$switch}.{$device}{$model}[vds]
+  end
 end
-let stress = abs(v(xswitch.g) - v(in))
-meas tran xs_gd max stress
-if xs_gd > worst
-  let worst = xs_gd
+save @m.xtop.xs{$nmos_model}[vgs] @m.xtop.xs{$nmos_model}[vth]
+tran 20p 1.52u
+
+* edge windows after 0.3 us: 10 ns from each clk edge at the pin
+let supply = v(vdd)[0]
+let cycle = (time - 20n) / 100n
+let phase = cycle - floor(cycle)
+let settled = time gt 300n
+let rising = settled * (phase lt 0.1)
+let falling = settled * (phase ge 0.5) * (phase lt 0.6)
+echo "bootstrap_stress: clk rises at 20 ns + k 100 ns, windows of 10 ns from 0.3 us"
+
+* worst device at each edge, turn-on and turn-off as the switch sees them
+let least_margin = supply * 1e3
+foreach switch xsample xtop xflip
+  let on_window = rising
+  let off_window = falling
+  strcmp flip_switch $switch "xflip"
+  if $flip_switch = 0
+    let on_window = falling
+    let off_window = rising
+  end
+  let on_least = supply * 1e3
+  let off_least = supply * 1e3
+  set on_worst = none
+  set off_worst = none
+  let count = 0
+  foreach device $devices
+    let count = count + 1
+    set model = $nmos_model
+    if count > 5
+      set model = $pmos_model
+    end
+    let gate = abs(@m.{$switch}.{$device}{$model}[vgs])
+    let drain = abs(@m.{$switch}.{$device}{$model}[vds])
+    let across = abs(@m.{$switch}.{$device}{$model}[vgs] - @m.{$switch}.{$device}{$model}[vds])
+    let larger = (gate + drain + abs(gate - drain)) / 2
+    let stress = (larger + across + abs(larger - across)) / 2
+    let on_margin = (supply - vecmax(stress * on_window)) * 1e3
+    let off_margin = (supply - vecmax(stress * off_window)) * 1e3
+    let device_margin = (supply - vecmax(stress * settled)) * 1e3
+    echo "{$switch}_{$device}_on_mv = $&on_margin"
+    echo "{$switch}_{$device}_off_mv = $&off_margin"
+    if on_margin < on_least
+      let on_least = on_margin
+      set on_worst = $device
+    end
+    if off_margin < off_least
+      let off_least = off_margin
+      set off_worst = $device
+    end
+    if device_margin < least_margin
+      let least_margin = device_margin
+    end
+  end
+  echo "{$switch}_turn_on_margin_mv = $&on_least"
+  echo "{$switch}_turn_off_margin_mv = $&off_least"
+  echo "bootstrap_stress: $switch worst at turn-on {$on_worst}, at turn-off {$off_worst}"
 end
-let stress = abs(v(in) - v(out))
-meas tran xs_ds max stress
-if xs_ds > worst
-  let worst = xs_ds
+echo "stress_margin_mv = $&least_margin"
+
+* boost while on, mid-track for the sampling and top-plate switches, mid-hold for the flip switch
+meas tran sample_gate find v(xsample.g) at=1045n
+meas tran sample_level find v(in) at=1045n
+meas tran top_gate find v(xtop.g) at=1045n
+meas tran flip_plate find v(xflip.ct) at=1095n
+meas tran flip_bottom find v(xflip.cb) at=1095n
+let boost_fraction = (sample_gate - sample_level) / supply
+let top_boost_fraction = (top_gate - 1.18) / supply
+let flip_boost_fraction = (flip_plate - flip_bottom) / supply
+echo "boost_fraction = $&boost_fraction"
+echo "top_boost_fraction = $&top_boost_fraction"
+echo "flip_boost_fraction = $&flip_boost_fraction"
+
+* bottom-plate order at five falling edges: the top-plate switch below threshold before the
+* sampling switch's gate falls 20 mV from its on level
+let top_drive = @m.xtop.xs{$nmos_model}[vgs] - @m.xtop.xs{$nmos_model}[vth]
+let sample_boost = v(xsample.g) - v(in)
+let order_least = 1e3
+foreach edge 1070 1170 1270 1370 1470
+  let start = $edge * 1e-9
+  meas tran boost_before find sample_boost at=$&start
+  let boost_edge = boost_before - 0.02
+  meas tran top_off when top_drive=0 fall=1 td=$&start
+  meas tran sample_falls when sample_boost=$&boost_edge fall=1 td=$&start
+  let order = (sample_falls - top_off) * 1e9
+  echo "bootstrap_stress: edge at $edge ns, top-plate switch off $&top_off, sampling gate falls $&sample_falls"
+  if order < order_least
+    let order_least = order
+  end
 end
-* xin: d in, g g, s cb
-let stress = abs(v(xswitch.g) - v(xswitch.cb))
-meas tran xin_gs max stress
-if xin_gs > worst
-  let worst = xin_gs
-end
-let stress = abs(v(xswitch.g) - v(in))
-meas tran xin_gd max stress
-if xin_gd > worst
-  let worst = xin_gd
-end
-let stress = abs(v(in) - v(xswitch.cb))
-meas tran xin_ds max stress
-if xin_ds > worst
-  let worst = xin_ds
-end
-* xcharge: d vdd, g g, s ct
-let stress = abs(v(xswitch.g) - v(xswitch.ct))
-meas tran xcharge_gs max stress
-if xcharge_gs > worst
-  let worst = xcharge_gs
-end
-let stress = abs(v(xswitch.g) - v(vdd))
-meas tran xcharge_gd max stress
-if xcharge_gd > worst
-  let worst = xcharge_gd
-end
-let stress = abs(v(vdd) - v(xswitch.ct))
-meas tran xcharge_ds max stress
-if xcharge_ds > worst
-  let worst = xcharge_ds
-end
-* xground: d cb, g phi_b, s vss
-let stress = abs(v(phi_b) - v(vss))
-meas tran xground_gs max stress
-if xground_gs > worst
-  let worst = xground_gs
-end
-let stress = abs(v(phi_b) - v(xswitch.cb))
-meas tran xground_gd max stress
-if xground_gd > worst
-  let worst = xground_gd
-end
-let stress = abs(v(xswitch.cb) - v(vss))
-meas tran xground_ds max stress
-if xground_ds > worst
-  let worst = xground_ds
-end
-* xtop: d g, g gp, s ct
-let stress = abs(v(xswitch.gp) - v(xswitch.ct))
-meas tran xtop_gs max stress
-if xtop_gs > worst
-  let worst = xtop_gs
-end
-let stress = abs(v(xswitch.gp) - v(xswitch.g))
-meas tran xtop_gd max stress
-if xtop_gd > worst
-  let worst = xtop_gd
-end
-let stress = abs(v(xswitch.g) - v(xswitch.ct))
-meas tran xtop_ds max stress
-if xtop_ds > worst
-  let worst = xtop_ds
-end
-* xpgate_down: d gp, g phi_b, s cb
-let stress = abs(v(phi_b) - v(xswitch.cb))
-meas tran xpgate_down_gs max stress
-if xpgate_down_gs > worst
-  let worst = xpgate_down_gs
-end
-let stress = abs(v(phi_b) - v(xswitch.gp))
-meas tran xpgate_down_gd max stress
-if xpgate_down_gd > worst
-  let worst = xpgate_down_gd
-end
-let stress = abs(v(xswitch.gp) - v(xswitch.cb))
-meas tran xpgate_down_ds max stress
-if xpgate_down_ds > worst
-  let worst = xpgate_down_ds
-end
-* xpgate_keep: d gp, g g, s cb
-let stress = abs(v(xswitch.g) - v(xswitch.cb))
-meas tran xpgate_keep_gs max stress
-if xpgate_keep_gs > worst
-  let worst = xpgate_keep_gs
-end
-let stress = abs(v(xswitch.g) - v(xswitch.gp))
-meas tran xpgate_keep_gd max stress
-if xpgate_keep_gd > worst
-  let worst = xpgate_keep_gd
-end
-let stress = abs(v(xswitch.gp) - v(xswitch.cb))
-meas tran xpgate_keep_ds max stress
-if xpgate_keep_ds > worst
-  let worst = xpgate_keep_ds
-end
-* xpgate_up: d gp, g phi, s vdd
-let stress = abs(v(phi) - v(vdd))
-meas tran xpgate_up_gs max stress
-if xpgate_up_gs > worst
-  let worst = xpgate_up_gs
-end
-let stress = abs(v(phi) - v(xswitch.gp))
-meas tran xpgate_up_gd max stress
-if xpgate_up_gd > worst
-  let worst = xpgate_up_gd
-end
-let stress = abs(v(xswitch.gp) - v(vdd))
-meas tran xpgate_up_ds max stress
-if xpgate_up_ds > worst
-  let worst = xpgate_up_ds
-end
-* xpgate_top: d gp, g g, s ct
-let stress = abs(v(xswitch.g) - v(xswitch.ct))
-meas tran xpgate_top_gs max stress
-if xpgate_top_gs > worst
-  let worst = xpgate_top_gs
-end
-let stress = abs(v(xswitch.g) - v(xswitch.gp))
-meas tran xpgate_top_gd max stress
-if xpgate_top_gd > worst
-  let worst = xpgate_top_gd
-end
-let stress = abs(v(xswitch.gp) - v(xswitch.ct))
-meas tran xpgate_top_ds max stress
-if xpgate_top_ds > worst
-  let worst = xpgate_top_ds
-end
-* xoff: d g, g vdd, s phi
-let stress = abs(v(vdd) - v(phi))
-meas tran xoff_gs max stress
-if xoff_gs > worst
-  let worst = xoff_gs
-end
-let stress = abs(v(vdd) - v(xswitch.g))
-meas tran xoff_gd max stress
-if xoff_gd > worst
-  let worst = xoff_gd
-end
-let stress = abs(v(xswitch.g) - v(phi))
-meas tran xoff_ds max stress
-if xoff_ds > worst
-  let worst = xoff_ds
-end
-let margin = (v(vdd)[0] - worst) * 1e3
-let gate_drive = vecmax(v(xswitch.g) - v(in))
-echo "stress_worst_v = $&worst"
-echo "stress_margin_mv = $&margin"
-echo "gate_drive_v = $&gate_drive"
+echo "bottom_plate_margin_ns = $&order_least"
+
+* vcmx droop at the top-plate turn-off
+meas tran vcmx_before find v(vcmx) at=1069n
+meas tran vcmx_least min v(vcmx) from=1069n to=1090n
+let vcmx_droop_mv = (vcmx_before - vcmx_least) * 1e3
+echo "vcmx_droop_mv = $&vcmx_droop_mv"
 .endc
 .end
