@@ -68,9 +68,12 @@ Boost charge in the loop benches
    gates at 1.55 V at ss_cold, a gate drive of 0.64 V, and the flip switch
    became a 20 kohm resistor with a pole at 3 MHz. ``hold_loop`` read
    12.2 degrees at ss_cold. Each closed flip switch now has a 1e9 ohm
-   stand-in that puts its boost capacitor 0.85 vdd above its bottom plate,
-   a little less than the 0.87 vdd seen in ``settle``. The margin is then
-   83.3 degrees at ss_cold.
+   stand-in that puts its boost capacitor a fixed share of vdd above its
+   bottom plate, a little less than the transistor switch gives, so the
+   loop is judged on a flip switch no better than the real one. The share
+   follows the switch: it is 0.70 vdd, and ``benches/unit/bootstrap_stress.sp``
+   prints the transistor switch's ``flip_boost_fraction`` at each corner
+   (0.721 to 0.731 over the four corners, ``make unit``).
 
 Device names in ngspice loops
    An ngspice variable's name takes in a following dot, so ``$switch.xs``
@@ -116,15 +119,34 @@ Common-mode reference droop at start of switching
    0.3 us to the time at which ``done`` rises.
 
 Bootstrapped switch stress
-   ``switch_stress`` is missed: the least margin in ``settle`` is -56.8 mV at
-   tt and -154.9 mV at ss_cold. While a switch is off, its internal nodes sit
-   on the rails, so eight of its ten devices see exactly vdd and any edge that
-   couples the wrong way takes the margin below zero. Two edges do: at turn-on
-   phi rises about 0.1 ns before phi_b falls, so gp floats and is kicked about
-   0.1 V above vdd, and at turn-off phi falls faster than g discharges
-   through xoff, so xoff sees g - phi, up to vdd + 155 mV at ss_cold. The
-   attempts below were run with ``settle`` and the unit benches and are not in
-   the design.
+   ``switch_stress`` was missed by -56.8 mV at tt and -154.9 mV at ss_cold.
+   With phases from rail to rail, every device gated by a phase sees exactly
+   vdd while the switch is off, so any kick takes the margin below zero. Two
+   edges did that. At turn-on gp floated and was kicked above vdd. At
+   turn-off xoff (gate at vdd, source at phi) saw g - phi, because phi fell
+   faster than g. Four attempts that kept the topology are listed first; the
+   fix that was taken changes it in four ways.
+
+   1. The six switch phases come from drivers on local rails about 0.14 V
+      inside vdd and vss (a kit-resistor divider of 0.1 mA, decoupled to each
+      supply).
+   2. g discharges through xoff into a node that reaches phi through
+      1.9 kohm, so that node stays near vdd - Vth while g falls.
+   3. gp is pulled up to ct by a PMOS that g itself releases. While the
+      switch is on, a transmission gate driven by phi and phi_b ties gp to cb,
+      and xpgate_up ties gp to phi_b at turn-off.
+   4. No device of the cell ends at vdd or vss. cb rests at the low phase
+      level, and in can sit near 0 V while vcmx starts.
+
+   The boost is 0.73 vdd (0.29 pF). The phi1e to phi1s gap is 0.77 ns at tt,
+   and the top-plate switch is below threshold 0.44 to 0.92 ns before the
+   sampling gate starts to fall (``bottom_plate_margin_ns`` in
+   ``benches/unit/bootstrap_stress.sp``). The non-overlap is now at least
+   1.66 ns at every corner. The cost is 0.1 mA of supply current and a phi2
+   edge 3.4 ns after the clk edge at tt (4.4 ns at ss).
+
+   Attempts that kept the topology, run with ``settle`` and the unit
+   benches:
 
    1. Phase driven by NOR(pre, phase_b), complement by NOR(early, phase), so
       the complement falls before the phase rises. The edge of pre then
@@ -137,13 +159,45 @@ Bootstrapped switch stress
    3. Inverter output stages behind interlocking NAND gates. The complement
       fell 200 ps before the phase rose, xpgate_up and xpgate_down both
       conducted, and ct went 68 mV above vdd.
-   4. A symmetric slow early inverter. At ss_cold phi_b rose late and g - phi
-      reached vdd + 108 mV.
+   4. A symmetric slow early inverter. At ss_cold phi_b rose late and
+      g - phi reached vdd + 108 mV.
 
-   The best of these (2, with weaker phase gates) gives +3.7 mV at tt and
-   -125.1 mV at ss_cold, and cuts the non-overlap to 0.97 ns, so it was not
-   taken. The next step is a discharge path for g and ct whose current is
-   limited while g is above vdd, with the non-overlap rebalanced around it.
+   Attempts on the way to the new topology, with ``settle`` and
+   ``bootstrap_stress``:
+
+   5. Phases inside the rails, a strong xground to vss, the gp devices at in,
+      and a 5 kohm discharge. The cb pull-down ran while xin was still on, so
+      it shorted vcmx to ground through xin and xground. vcmx fell from 0.98
+      to 0.65 V, the OTA input common mode with it, and settling went to
+      54.8 ns at tt. Stress was -80.2 mV at tt, -111.1 at ss_cold and -98.3 at
+      ss_hot, because gp followed in to 0 V at start-up.
+   6. A weak xground, 1.9 kohm and a wider xoff. Settling recovered (15.0 ns
+      at tt), but stress was -127.5 mV at tt and -132.1 at ss_hot at
+      start-up: with vcmx near 0 V, gp sat at in while ct sat at vdd.
+   7. The gp devices moved to cb, cb resting at the low phase, xpgate_up from
+      phi_b. The row was met (+23.6, +2.9, +20.4, +35.6 mV), but settling was
+      35.4 ns at ss_cold. With phi_b low at 0.14 to 0.37 V, xpgate_down
+      stopped gp near 1 V, xtop had only 0.6 V of drive, and the flip switch
+      took 20 ns to turn on.
+   8. A stronger xpgate_up (+90.1, +39.5, +39.1, +70.9 mV, vcmx droop 30 mV
+      against 40 mV before). Settling at ss_cold was still 35.9 ns.
+   9. The keeper gated by phi, making a transmission gate: settling 22.8 ns
+      at ss_cold, but +4.5 mV at ss_hot. The rising phi kicked phi_b 75 mV
+      above vdd through the wide xpgate_up, and gp lagged cb while ct rose.
+   10. Taken: xpgate_up at w=1, a wider transmission gate, and complement
+       drivers at wn=4 wp=8.
+
+   Attempts 5 to 10 were run before the start-up hold of ``lahsh_bias`` and
+   the faster CMFB switches; the figures of the design as it stands are in
+   the README.
+
+Input switch resistance at ss_hot
+   With the boost at 0.73 vdd, ``bootstrap_ron`` gives 44.4 to 50.1 ohm over
+   0.65 to 1.15 V at ss_hot, at the 50 ohm planning figure, and 32.0 to
+   35.0 ohm at tt. The planning figure is no row: the track phase settles
+   the sampling capacitor through 50 ohm in 45 ns with a time constant of
+   about 0.05 ns. The distortion that the change of Ron with the input
+   leaves at 4.9 MHz is a term of the model.
 
 Layout of the boosted OTA
 -------------------------

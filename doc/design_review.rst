@@ -3,7 +3,8 @@ Design review
 
 The plan of LAHSH was reviewed before design work by reading and hand
 calculation, with no simulation, and then reviewed a second time against the
-specification. Each fault below was shown with a concrete failing case. The
+specification. The design as built was reviewed again before the corners,
+the layout and the model were closed (R8 to R12 and S4 to S7). Each fault below was shown with a concrete failing case. The
 table gives the fix taken into the design and the bench or run that shows it.
 Figures named here are printed by those runs. The sign-off table in the README
 gives their values and the run that made each.
@@ -170,14 +171,16 @@ gives their values and the run that made each.
      - The non-overlap between the track and hold phases was 1.45 ns on the
        falling side at tt, below the 1.5 ns of the plan.
      - margin risk for hold_corners
-     - The non-overlap delay of ``lahsh_clkgen`` is lengthened.
+     - The non-overlap inverters of ``lahsh_clkgen`` are lengthened, and
+       the non-overlap is at least 1.66 ns at every corner.
      - ``benches/unit/clkgen_phases.sp`` at every corner.
    * - S6
      - The ``settle`` record at ss_cold had a slow component after the flip,
        about 0.35% of the step with a 14 ns time constant, which sets the
        0.1% time and grows with the drawn OTA's wiring.
      - margin risk for settling, extracted
-     - See the design notes (settling tail).
+     - The CMFB's phi2 switches are four times wider; the tail came from
+       the refresh capacitors charging through them (design notes).
      - ``settle`` at every corner, schematic and extracted.
    * - S7
      - ``benches/th_loops.inc`` repeats ``lahsh_th`` with one loop broken, so

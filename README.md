@@ -34,6 +34,13 @@ While clk is low the bottom plates flip onto the outputs of the same side
 0.9. The OTA is an NMOS-input folded cascode whose four cascodes each have
 their own booster. A switched-capacitor CMFB sets the output common mode to vcm.
 
+Each bootstrapped switch lifts its gate about 0.73 vdd above its input while
+on, and no device of it sees more than the supply: the clock generator drives
+the switch phases between local rails about 0.14 V inside vdd and vss, and the
+gate discharges through a current-limited path. At enable `lahsh_bias` holds
+the clock generator in its calibration state (top plates on vcmx, flip
+switches open) until vcmx is up, so no top plate is pushed below ground.
+
 At enable the biases start while `lahsh_cal` waits 18 cycles, with `preset`
 charging the CMFB for the first 8. With `cal` high the top-plate switches stay
 closed, the input and flip switches stay open and phi1 and phi2 keep running
@@ -61,8 +68,16 @@ The defaults give 2 + 16 + 6 x 8 + 2 = 68 cycles from en to done.
 
 Each block is one hand-written SPICE subcircuit in `cells/`, sized from the
 gm/ID tables that `benches/gmid/gmid.py` generates (`make gmid`). Every MOS has
-its junction areas, and every block carries estimated wire loads until it is
-drawn. The plan review's faults and their fixes are in `doc/design_review.rst`,
+its junction areas, and every block that is not drawn carries estimated wire
+loads. The boosted OTA is drawn by `layout/lahsh_ota.py` (`make layout`, into
+`build/gds/lahsh_ota.gds`), and every bench of `signoff/lahsh.toml` simulates
+its extracted netlist. The input pair is common-centroid, the tail, fold
+sources, sinks and CMFB devices are interdigitated with dummies at both ends,
+the two halves are mirror images, and each booster sits beside the cascode it
+drives.
+
+![OTA layout](doc/lahsh_ota_layout.png)
+ The plan review's faults and their fixes are in `doc/design_review.rst`,
 and the design failures met while building are in `doc/design_notes.rst`.
 
 ## Ports
@@ -142,6 +157,8 @@ installs the Python packages in `requirements.txt`. Both commands below run it.
 | `make test` | tests of the measurement scripts and the calibration logic |
 | `make sim CORNER=ss_cold` | the same at another sign-off corner |
 | `make unit CORNER=tt` | unit benches of the switches, clocks, CMFB, latch and trim DAC |
+| `make layout` | the OTA's GDS; `make plots` redraws `doc/lahsh_ota_layout.png` from it |
+| `make crossings` | every loop bench, `ota_ac`, `settle` and unit bench at the four crossings of the supply, temperature, process and passive ranges, outside CI, with a table of every figure; it fails on a failed run or a missed row |
 | `.ci/run` | setup, build, tests, `signoff run` on each configuration, and the open items |
 
 The logic bench (`tests/logic/run.sh`) runs `tests/logic/tb_lahsh_cal.sv` in
