@@ -199,6 +199,50 @@ Input switch resistance at ss_hot
    about 0.05 ns. The distortion that the change of Ron with the input
    leaves at 4.9 MHz is a term of the model.
 
+Crossings
+   ``make crossings`` (configuration ``crossings/lahsh.toml``) runs every
+   loop bench, ``ota_ac``, ``settle`` and unit bench once at four crossings
+   of the specification's ranges, outside CI: ss at 1.9 V and -10 C with high
+   passives (ss_cold_high_supply), ff at 1.7 V and 70 C with low passives
+   (ff_hot_low_supply), ss at 1.7 V and -10 C with low passives
+   (ss_cold_passives_low) and ff at 1.9 V and -10 C with high passives
+   (ff_cold_passives_high). The run of 2026-12-25 on the design as it stands
+   (the OTA extracted in the sign-off benches, the unit benches on the
+   schematic) took 1344 s with six runs at a time, and every run printed its
+   figures. In the order of the crossings above:
+
+   ================== ======== ======== ======== ========
+   Figure             ss 1.9 V ff 1.7 V ss low C ff high C
+   ================== ======== ======== ======== ========
+   settling, ns       14.99    16.67    15.20    13.87
+   switch_stress, mV  93.4     -24.3    101.3    77.0
+   ota_gain, dB       97.3     91.3     91.8     98.1
+   hold_loop_pm, deg  84.1     79.2     81.9     84.5
+   cmfb_loop_pm, deg  92.7     95.7     90.2     95.2
+   booster_n_pm, deg  65.9     67.8     64.5     68.1
+   booster_p_pm, deg  67.3     65.7     64.7     67.5
+   non-overlap, ns    2.01     2.21     2.74     1.62
+   ================== ======== ======== ======== ========
+
+   Every row is met except ``switch_stress`` at ff_hot_low_supply. There the
+   start-up hold of ``lahsh_bias`` let go 0.8 ns after the clk edge that
+   starts a hold phase, before the track chain had fallen, so phi1s gave a
+   runt pulse of about 0.5 ns (to 1.0 V). The input switch began to turn on
+   and was turned off half-way, and xpgate_top saw 1.724 V between gp and ct
+   at 1.7 V. The release is asynchronous to clk, so any corner can meet it
+   when vcmx trips close to a clk edge; with ``cal`` from ``lahsh_cal``
+   (``th_run``, ``calib``) the hold lasts until the search ends, which is
+   aligned to clk, and the runt cannot occur. A release right at either clk
+   edge races the phase chains, so the fix is to release the hold well
+   inside a track phase, for example through a flip-flop on vcmx_low clocked
+   by the rising clk edge and a delay of about 10 ns behind it. It is open
+   as ``crossing_startup_runt`` in ``signoff/pending``. Other figures worth
+   noting: the reset switch is 8.1 kohm at ss_cold_passives_low (as at
+   ss_cold, the size set by review R2), and the top-plate switch, which
+   stays on through the 6.8 us of calibration, rises to 61.6 ohm after 8 us
+   at ff_hot_low_supply as its boost capacitor leaks, which only slows the
+   top plates' settling to vcmx in calibration.
+
 Layout of the boosted OTA
 -------------------------
 

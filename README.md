@@ -96,50 +96,66 @@ and the design failures met while building are in `doc/design_notes.rst`.
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet) and is the
-worst over the four sign-off corners (tt; ss at 1.7 V, -10 C and 70 C; ff at
-1.9 V, -10 C) unless the row is judged at tt alone. Each was printed by
-`signoff sim signoff/lahsh.toml BENCH` with the bench named in the table, over
-all corners, on 2026-12-24, and the same figures were printed by
-`signoff run signoff/lahsh.toml` in `.ci/run`. `offset_trimmed` is the worst
-of 16 mismatch samples at each corner: `signoff run` draws the samples at tt,
-and `signoff sim signoff/lahsh.toml calib --corner CORNER` drew them at the
-other three.
+Every figure below is the worst over the four sign-off corners (tt; ss at
+1.7 V, -10 C and 70 C; ff at 1.9 V, -10 C) unless the row is judged at tt
+alone, and names the corner where it falls. The extracted column simulates
+the OTA from its drawn layout (`parasitics = "c"`) and every other block from
+its schematic with estimated wire loads; it was printed by
+`signoff sim signoff/lahsh.toml BENCH --corner tt,ss_cold,ss_hot,ff_cold` on
+2026-12-25. The schematic column is the same run with `--schematic`, where the
+OTA's schematic carries no wire loads. Rows that the OTA does not touch have
+one figure. `offset_trimmed` is the worst of 16 mismatch samples at tt, as
+`signoff run` draws them.
 
-| Row | Limit | Worst figure | At | Bench |
+| Row | Limit | Schematic | Extracted | Bench |
 |---|---|---|---|---|
-| hold_typical | at most 0.1 %FS | 0.0163 %FS | tt | th_run |
-| hold_corners | at most 0.1 %FS | 0.0321 %FS | ss_cold | th_run |
-| startup | at most 10 us | 7.15 us | ss_hot | th_run |
-| supply_current | at most 2.4 mA | 0.653 mA | tt | th_run |
-| settling | at most 40 ns | 21.5 ns | ss_cold | settle |
-| switch_stress | at least 0 mV | -154.9 mV (missed) | ss_cold | settle |
-| ota_gain | at least 80 dB | 91.4 dB | ss_hot | ota_ac |
-| ota_gain_stretch | at least 90 dB | 95.6 dB | tt | ota_ac |
-| hold_loop_pm | at least 60 deg | 83.3 deg | ss_cold | hold_loop |
-| cmfb_loop_pm | at least 55 deg | 91.3 deg | ss_hot | cmfb_loop |
-| booster_n_pm | at least 60 deg | 70.9 deg | ff_cold | booster_loop |
-| booster_p_pm | at least 60 deg | 66.6 deg | ff_cold | booster_loop |
-| offset_trimmed | at most 1.5 mV | 0.665 mV | ss_cold | calib |
-| offset_untrimmed | reported | -6.15 to 4.78 mV | all | calib |
+| hold_typical | at most 0.1 %FS | 0.0171 %FS | 0.0190 %FS | th_run |
+| hold_corners | at most 0.1 %FS | 0.0193 %FS, ss_hot | 0.0197 %FS, ss_hot | th_run |
+| startup | at most 10 us | 7.15 us, ss_cold and ss_hot | 7.15 us, ss_cold and ss_hot | th_run |
+| supply_current | at most 2.4 mA | 0.750 mA | 0.750 mA | th_run |
+| settling | at most 40 ns | 17.8 ns, ss_hot | 18.1 ns, ss_hot | settle |
+| switch_stress | at least 0 mV | 48.7 mV, ss_hot | 68.8 mV, tt | settle |
+| ota_gain | at least 80 dB | 91.6 dB, ss_hot | 91.6 dB, ss_hot | ota_ac |
+| ota_gain_stretch | at least 90 dB | 95.6 dB | 95.6 dB | ota_ac |
+| hold_loop_pm | at least 60 deg | 83.8 deg, ff_cold | 82.9 deg, ff_cold | hold_loop |
+| cmfb_loop_pm | at least 55 deg | 86.7 deg, ss_hot | 90.5 deg, ss_cold | cmfb_loop |
+| booster_n_pm | at least 60 deg | 70.1 deg, ff_cold | 65.6 deg, ff_cold | booster_loop |
+| booster_p_pm | at least 60 deg | 66.3 deg, ff_cold | 62.7 deg, ff_cold | booster_loop |
+| offset_trimmed | at most 1.5 mV | OFFSET_SCHEMATIC | OFFSET_EXTRACTED | calib |
+| offset_untrimmed | reported | RAW_SCHEMATIC | RAW_EXTRACTED | calib |
 | logic_bench, logic_reset | 0 | 0, 0 | | logic |
-| flow_setup, flow_hold | at least 0 ns | 43.5 ns, 0.195 ns | slow, fast | flow |
+| flow_setup, flow_hold | at least 0 ns | 43.5 ns, 0.195 ns | | flow |
 | flow_violations | 0 | 0 | | flow |
 | sndr, model_agreement | | not built | | model |
 
-Block figures at tt, from `make unit CORNER=tt` on the schematic (latch offset
-over 16 mismatch seeds) and, for the LSB decision, from `signoff sim
-signoff/lahsh.toml calib --corner tt --samples 0`:
+The drawn OTA has its own configuration, `signoff/lahsh_ota.toml`, which
+checks its DRC (KLayout and Magic), its LVS match and `ota_gain` on the
+extracted netlist at every corner. The net figures below are sums of the
+capacitors on each net in the netlist that
+`signoff extract signoff/lahsh_ota.toml lahsh_ota` writes:
 
 | Figure | Value |
 |---|---|
-| input switch Ron, 0.65 to 1.15 V | 29.9 to 32.0 ohm |
-| top-plate restore time constant | 0.145 ns |
+| lahsh_ota.area_um2 | 3786 um2 (70.6 um x 53.6 um) |
+| lahsh_ota.wiring_fF | 522 fF |
+| fold_p, fold_n | 51.3 fF, 51.7 fF |
+| N cascode gates, P cascode gates | 13.4 fF, 18.5 fF each |
+| trimp, trimn | 23.7 fF, 26.6 fF |
+| ota_gain, extracted | 91.6 dB at ss_hot, 95.6 dB at tt |
+
+Block figures at tt, from `make unit CORNER=tt` on the schematic (latch offset
+over 16 mismatch seeds), on 2026-12-25:
+
+| Figure | Value |
+|---|---|
+| input switch Ron, 0.65 to 1.15 V | 32.0 to 35.0 ohm |
+| input switch boost | 0.729 vdd |
+| top-plate restore time constant | 0.148 ns |
+| top-plate switch off before the input switch starts to open | 0.625 ns |
 | latch offset, sigma and worst of 16 | 6.85 mV, 13.2 mV |
 | trim DAC step | 0.497 uA |
-| last bias settled after enable | 474 ns |
-| non-overlap, track to hold | 1.45 ns |
-| output difference at the LSB decision, one LSB of residual | 168 mV |
+| last bias settled after enable | 389 ns |
+| non-overlap, track to hold and hold to track | 2.25 ns, 2.12 ns |
 
 Rows that are not met, and parts that are not built, are listed in
 `signoff/pending`.
