@@ -93,7 +93,9 @@ Settling tail from the CMFB refresh switches
    switches of about 30 kohm at ss_cold, where both their sides sit near
    0.9 V, and the differential part of that current loads the hold loop
    with a 14 ns time constant. The phi2 switches are now four times wider
-   (7.5 kohm), and ``settle`` at ss_cold gives 16.5 ns. The phi1 switches
+   (7.5 kohm), and ``settle`` at ss_cold gave 16.5 ns with the switch of
+   that time and gives 18.0 ns with the OTA extracted and the switch as it
+   stands, whose phi2 edge comes later. The phi1 switches
    keep their size, since their time constant ends within the track phase.
 
 Common-mode reference below ground at enable

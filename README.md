@@ -105,7 +105,9 @@ its schematic with estimated wire loads; it was printed by
 2026-12-25. The schematic column is the same run with `--schematic`, where the
 OTA's schematic carries no wire loads. Rows that the OTA does not touch have
 one figure. `offset_trimmed` is the worst of 16 mismatch samples at tt, as
-`signoff run` draws them.
+`signoff run` draws them (`signoff sim signoff/lahsh.toml calib --corner tt`).
+The extracted OTA names its devices otherwise, so its mismatch draws are not
+those of the schematic.
 
 | Row | Limit | Schematic | Extracted | Bench |
 |---|---|---|---|---|
@@ -121,8 +123,8 @@ one figure. `offset_trimmed` is the worst of 16 mismatch samples at tt, as
 | cmfb_loop_pm | at least 55 deg | 86.7 deg, ss_hot | 90.5 deg, ss_cold | cmfb_loop |
 | booster_n_pm | at least 60 deg | 70.1 deg, ff_cold | 65.6 deg, ff_cold | booster_loop |
 | booster_p_pm | at least 60 deg | 66.3 deg, ff_cold | 62.7 deg, ff_cold | booster_loop |
-| offset_trimmed | at most 1.5 mV | OFFSET_SCHEMATIC | OFFSET_EXTRACTED | calib |
-| offset_untrimmed | reported | RAW_SCHEMATIC | RAW_EXTRACTED | calib |
+| offset_trimmed | at most 1.5 mV | 0.584 mV | 0.758 mV | calib |
+| offset_untrimmed | reported | -3.37 to 4.01 mV | -5.35 to 4.37 mV | calib |
 | logic_bench, logic_reset | 0 | 0, 0 | | logic |
 | flow_setup, flow_hold | at least 0 ns | 43.5 ns, 0.195 ns | | flow |
 | flow_violations | 0 | 0 | | flow |
