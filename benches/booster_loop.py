@@ -6,11 +6,8 @@ import re
 import subprocess
 import sys
 
-if __package__ in (None, ""):
-    sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-    from post import loopgain, waves
-else:
-    from .post import loopgain, waves
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+from post import loopgain, waves  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "booster_loop.sp"
