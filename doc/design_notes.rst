@@ -245,6 +245,43 @@ Crossings
    at ff_hot_low_supply as its boost capacitor leaks, which only slows the
    top plates' settling to vcmx in calibration.
 
+Unit bench measurements
+-----------------------
+
+The measurement of each unit bench is in ``benches/unit/measure/``. The
+decks of ideal sources in ``tests/cases/`` include the same files, and
+``tests/test_unit_measures.py`` (``make test``) checks each figure against a
+known answer, with the values that a worst is picked from in both orders,
+and checks that a missing or garbled input fails the run. The figures below
+come from ``make unit_one CORNER=tt`` before and after the change.
+
+Top-plate boost
+   ``top_boost_fraction`` in ``bootstrap_stress`` took the gate's lift above
+   the 1.18 V source, which reaches vcmx through 13 kohm. The switches draw
+   their charge from vcmx, and 25 ns into the track phase vcmx sits 53 mV
+   below the source, so the figure read 0.699 vdd where the switch lifts its
+   gate 0.728 vdd above its own input at tt. The figure is now taken against
+   v(vcmx) at the same instant. The known-answer test holds vcmx at 1.05 V,
+   where the old form reads 0.628 against 0.70. No other figure of the bench
+   moved.
+
+Plausible figures from garbled inputs
+   Several measurements printed a plausible figure where the input was
+   missing or wrong, and nothing read them as a failure. ``t_start_ns`` read
+   0 when every bias node had settled before enable, since the search for
+   the slowest node started at 0. Ron and the reset resistance read 0 ohm
+   without the test current, the trim step read 0 for a DAC that ignores
+   its code, and the restore time constant was divided by a kick near zero
+   when the step fell. ``cal_errors`` and ``wrong_sign`` were counts that no
+   check read, ``latch_offset_sigma_mv`` read 0 when every seed gave the
+   same offset because no mismatch was applied, and the unit harness took a
+   figure printed as nan. Each of these now prints an error line, which the
+   harness reports as a failed run. ``bias_startup`` also measured each bias
+   node's level while en is low and printed nothing, so it now prints the
+   worst distance from the off rail, ``off_worst_mv`` (9.2e-6 mV at tt).
+   ``nonoverlap_fall_ns`` now takes the latest of phi1e, phi1 and phi1s, and
+   it is unchanged at tt (2.248 ns), where phi1e falls first.
+
 Layout of the boosted OTA
 -------------------------
 

@@ -20,6 +20,10 @@ UNIT_SECTION := $(word 1,$(UNIT_SETTING))
 UNIT_VDD := $(word 2,$(UNIT_SETTING))
 UNIT_TEMP := $(word 3,$(UNIT_SETTING))
 
+# unit_include DECK: the deck's lines after its title, each relative .include made absolute from
+# the deck's own folder, as ngspice resolves it there
+unit_include = tail -n +2 $(1) | sed 's|^\.include \([^/]\)|.include $(abspath $(dir $(1)))/\1|'
+
 # unit_deck DECK OUTPUT SECTION SEED: the deck behind a header with models, corner and cells
 define unit_deck
 { head -n 1 $(1); \
@@ -28,19 +32,21 @@ define unit_deck
   echo ".temp $(UNIT_TEMP)"; \
   echo ".param vdd=$(UNIT_VDD)"; \
   for cell in $(UNIT_CELLS); do echo ".include $(CURDIR)/$$cell"; done; \
-  tail -n +2 $(1); } > $(2)
+  $(call unit_include,$(1)); } > $(2)
 endef
 
-# unit_run NAME: run NAME.sp in UNIT_BUILD, print its figures, fail on any error or failed measure
+# unit_run NAME: run NAME.sp in UNIT_BUILD, print its figures, fail on any error, failed measure or
+# figure without a value
 # A failed dynamic gmin step is a note: ngspice goes on to true gmin and source stepping, and
 # prints another "failed" line if those fail too.
 define unit_run
 cd $(UNIT_BUILD) && ngspice -b $(1).sp > $(1).log 2>&1 || { echo "unit: $(1) failed, see $(UNIT_BUILD)/$(1).log"; exit 1; }; \
 if grep -E "[Ee]rror:|failed" $(1).log | grep -qvx "Warning: Dynamic gmin stepping failed"; then echo "unit: $(1) has errors, see $(UNIT_BUILD)/$(1).log"; exit 1; fi; \
+if grep -qiE "^[a-z0-9_]+ += *(-?nan|-?inf)?$$" $(1).log; then echo "unit: $(1) printed a figure with no value, see $(UNIT_BUILD)/$(1).log"; exit 1; fi; \
 grep -E "^[a-z0-9_]+ += [-+0-9.eE]+$$" $(1).log || { echo "unit: $(1) printed no figures"; exit 1; }
 endef
 
-.PHONY: unit unit_one
+.PHONY: unit unit_one unit_case
 
 # unit_plain NAME: one deck at CORNER
 define unit_plain
@@ -59,8 +65,7 @@ offsets=""; for seed in $(UNIT_SEEDS); do \
   [ -n "$$value" ] || { echo "unit: $$name gave no offset"; exit 1; }; \
   echo "latch_offset_seed$${seed}_mv = $$value"; offsets="$$offsets $$value"; \
 done; \
-echo $$offsets | awk '{ for (i = 1; i <= NF; i++) { sum += $$i; square += $$i * $$i; if ($$i < 0 ? -$$i > worst : $$i > worst) worst = ($$i < 0 ? -$$i : $$i) } \
-  mean = sum / NF; printf "latch_offset_mean_mv = %.3f\nlatch_offset_sigma_mv = %.3f\nlatch_offset_worst_mv = %.3f\n", mean, sqrt(square / NF - mean * mean), worst }'
+echo $$offsets | awk -f benches/unit/measure/offset_stats.awk
 endef
 
 unit:
@@ -75,3 +80,11 @@ unit:
 unit_one:
 	@mkdir -p $(UNIT_BUILD)
 	@set -e; $(if $(filter latch_offset,$(UNIT_NAME)),$(call unit_offsets),$(if $(wildcard benches/unit/$(UNIT_NAME).sp),$(call unit_plain,$(UNIT_NAME)),echo "unit: no bench benches/unit/$(UNIT_NAME).sp"; exit 1))
+
+# one test deck by UNIT_CASE, with no models, through the checks of a bench
+unit_case:
+	@mkdir -p $(UNIT_BUILD)
+	@set -e; name=$$(basename $(UNIT_CASE) .sp); \
+	echo "unit: running case $$name"; \
+	{ head -n 1 $(UNIT_CASE); $(call unit_include,$(UNIT_CASE)); } > $(UNIT_BUILD)/$$name.sp; \
+	( $(call unit_run,$$name) )

@@ -34,39 +34,6 @@ ecm cmfb_drive 0 vol='v(cmfb_ref) + 10*((v(outp)+v(outn))/2 - 0.9)'
 rcm cmfb_drive cmfb 10k
 ccm cmfb 0 1p
 
-.save v(en) v(vbp) v(vbn) v(vtail) v(vcasn) v(vcasp) v(refn) v(refp) v(vcmx) v(cmfb_ref) v(trim_bias) i(vsupply)
-.control
-set num_threads=1
-tran 1n 4u
-
-* idle current with en low, and running current
-meas tran supply_off avg i(vsupply) from=100n to=190n
-meas tran supply_on avg i(vsupply) from=3.8u to=4u
-let idd_off_ua = -supply_off*1e6
-let idd_on_ua = -supply_on*1e6
-print idd_off_ua idd_on_ua
-
-* every bias node off while en is low
-foreach node vbn vtail vcasn refn vcmx cmfb_ref
-  meas tran off_$node max v($node) from=100n to=190n
-end
-foreach node vbp vcasp refp trim_bias
-  meas tran off_$node min v($node) from=100n to=190n
-end
-
-* settling of each bias node
-let worst = 0
-foreach node vbp vbn vtail vcasn vcasp refn refp vcmx cmfb_ref trim_bias
-  meas tran settled_$node find v($node) at=4u
-  let error_$node = abs(v($node) - settled_$node)
-  meas tran last_$node when error_$node=2m cross=last
-  let t_$node = (last_$node - 200n)*1e9
-  print t_$node
-  if t_$node > worst
-    let worst = t_$node
-  end
-end
-let t_start_ns = worst
-print t_start_ns
-.endc
+* measurement
+.include measure/bias_startup.meas
 .end

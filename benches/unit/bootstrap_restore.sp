@@ -23,20 +23,6 @@ xsample top bottom sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 vstep step 0 pwl(0 0.9 100n 0.9 100.1n 1.4)
 rstep step bottom 50
 
-.save v(top) v(in)
-.control
-set num_threads=1
-tran 10p 160n
-let residual = v(top) - v(in)
-meas tran kick max residual from=99n to=110n
-* time constant as the residual's area over its peak, exact for a single pole
-meas tran area integ residual from=100n to=145n
-let tau = area / kick * 1e9
-meas tran residual_45 find residual at=145n
-let residual_mv = residual_45 * 1e3
-let kick_mv = kick * 1e3
-echo "kick_mv = $&kick_mv"
-echo "restore_tau_ns = $&tau"
-echo "residual_45ns_mv = $&residual_mv"
-.endc
+* measurement
+.include measure/bootstrap_restore.meas
 .end

@@ -46,25 +46,6 @@ rpreset preset_source preset 1k
 
 xcmfb outp outn vcm cmfb_ref cmfb phi1 phi1_b phi2 phi2_b preset vdd vss lahsh_cmfb
 
-.save v(outp) v(outn) v(cmfb) v(cmfb_ref) v(vcm)
-.control
-set num_threads=1
-tran 0.1n 3u
-let cm_error = ((v(outp) + v(outn)) / 2 - v(vcm)) * 1e3
-* errors at the end of track phases
-meas tran error_before find cm_error at=2000n
-meas tran error_cycle1 find cm_error at=2100n
-meas tran error_cycle2 find cm_error at=2200n
-meas tran error_cycle3 find cm_error at=2300n
-meas tran error_cycle5 find cm_error at=2500n
-meas tran error_cycle9 find cm_error at=2900n
-meas tran error_peak max cm_error from=2000n to=3000n
-echo "cm_error_before_mv = $&error_before"
-echo "cm_error_peak_mv = $&error_peak"
-echo "cm_error_cycle1_mv = $&error_cycle1"
-echo "cm_error_cycle2_mv = $&error_cycle2"
-echo "cm_error_cycle3_mv = $&error_cycle3"
-echo "cm_error_cycle5_mv = $&error_cycle5"
-echo "cm_error_cycle9_mv = $&error_cycle9"
-.endc
+* measurement
+.include measure/cmfb_error.meas
 .end

@@ -20,14 +20,6 @@ xhold bottom bottom top_p top_n outp outn phir phir_b vdd vss lahsh_hold
 rtop_p top_p 0 1g
 rtop_n top_n 0 1g
 
-.save v(outp) v(outn)
-.control
-set num_threads=1
-dc voutn 0.65 1.15 0.05
-let ron = (v(outp) - v(outn)) / 10u
-meas dc reset_ron_090 find ron at=0.9
-let worst = vecmax(ron)
-echo "reset_ron_090_ohm = $&reset_ron_090"
-echo "reset_ron_worst_ohm = $&worst"
-.endc
+* measurement
+.include measure/hold_reset.meas
 .end

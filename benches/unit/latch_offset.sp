@@ -22,16 +22,6 @@ cinn inn 0 1.35p
 xlatch inp inn clk out vdd vss lahsh_latch
 cout out 0 5f
 
-.save v(out) v(vdd) v(inp_source) v(inn_source)
-.control
-set num_threads=1
-tran 20p 4010n
-let half = v(vdd)[0] / 2
-let difference = v(inp_source) - v(inn_source)
-meas tran t_flip when v(out)=half rise=1 td=30n
-let t_decision = t_flip - 1n
-meas tran offset find difference at=t_decision
-let offset_mv = offset * 1e3
-echo "latch_offset_mv = $&offset_mv"
-.endc
+* measurement
+.include measure/latch_offset.meas
 .end

@@ -29,40 +29,6 @@ rb1 c1 b1 1k
 rb0 c0 b0 1k
 xdac b5 b4 b3 b2 b1 b0 trim_bias trimp trimn vdd vss lahsh_trimdac
 
-.control
-set num_threads=1
-* code 000000
-op
-let total = (i(vtrimn) + i(vtrimp)) * 1e6
-let difference = (i(vtrimn) - i(vtrimp)) * 1e6
-echo "total_ua = $&total"
-echo "diff_000000_ua = $&difference"
-set low = "$&difference"
-
-* code 100000
-alterparam msb=1
-reset
-op
-let difference = (i(vtrimn) - i(vtrimp)) * 1e6
-echo "diff_100000_ua = $&difference"
-
-* code 011111
-alterparam msb=0
-alterparam lsbs=1
-reset
-op
-let difference = (i(vtrimn) - i(vtrimp)) * 1e6
-echo "diff_011111_ua = $&difference"
-
-* code 111111
-alterparam msb=1
-reset
-op
-let difference = (i(vtrimn) - i(vtrimp)) * 1e6
-let total = (i(vtrimn) + i(vtrimp)) * 1e6
-echo "diff_111111_ua = $&difference"
-echo "total_111111_ua = $&total"
-let step = ($&difference - $low) / 63
-echo "step_ua = $&step"
-.endc
+* measurement
+.include measure/trimdac_step.meas
 .end

@@ -172,12 +172,18 @@ installs the Python packages in `requirements.txt`. Both commands below run it.
 | Command | What it does |
 |---|---|
 | `make sim` | the whole track-and-hold at tt: enable, calibration, then held full-scale samples of alternating sign, with its figures printed |
-| `make test` | tests of the measurement scripts and the calibration logic |
+| `make test` | tests of the measurement scripts, of the unit bench measurements and of the calibration logic |
 | `make sim CORNER=ss_cold` | the same at another sign-off corner |
 | `make unit CORNER=tt` | unit benches of the switches, clocks, CMFB, latch and trim DAC |
 | `make layout` | the OTA's GDS; `make plots` redraws `doc/lahsh_ota_layout.png` from it |
 | `make crossings` | every loop bench, `ota_ac`, `settle` and unit bench at the four crossings of the supply, temperature, process and passive ranges, outside CI, with a table of every figure; it fails on a failed run or a missed row |
 | `.ci/run` | setup, build, tests, `signoff run` on each configuration, and the open items |
+
+Each unit bench in `benches/unit/` takes its figures from a measurement file
+in `benches/unit/measure/`, which `make test` also runs on decks of ideal
+sources with known answers (`tests/cases/unit_*.sp`). A unit run fails on an
+ngspice error, a failed measurement, an error line that a measurement prints
+for a garbled input, or a figure without a value.
 
 The logic bench (`tests/logic/run.sh`) runs `tests/logic/tb_lahsh_cal.sv` in
 Icarus for the default counts and for two other sets (ten integration cycles
