@@ -342,6 +342,56 @@ Bench fixture cells
    configuration as spice include files, and the row is judged on the
    extracted OTA.
 
+Model
+-----
+
+The model (``model/lahsh_model.py``) takes its parameters from block decks in
+``benches/model/`` that ``model/blocks.py`` runs at the corner signoff gives.
+The figures in this section come from ``signoff sim`` runs of the ``model`` and
+``model_agree`` benches on 2026-12-25, with the OTA extracted.
+
+Hold error at tt
+   The transistor hold of ``model_agree`` holds +0.5 V with -0.18 mV and
+   -0.5 V with +0.14 mV: a gain error of 3.2e-4 and an offset of -0.02 mV.
+   Finite gain would need 70 dB of loop gain for that, and the hold loop has
+   94.7 dB at 10 Hz. Reading both plates through a hold showed the cause:
+   the top-plate switches leave a differential charge that follows the
+   sampled level, +0.18 mV over Cs at +0.5 V and -0.13 mV at -0.5 V, and the
+   top-plate charge is conserved from then on to within 3 uV. The ``sampler``
+   block gives this charge at five levels, and the model takes it off the
+   sampled level. With it the model's hold errors lie within 0.008 mV of the
+   transistors' at every level (``error_diff_pct`` 0.00082 %FS).
+
+Track delay with one side driven
+   The first ``track`` deck drove only the p input and read a delay of 3.06 ns
+   at 4.9 MHz. The signal current through the p capacitor then returns
+   through vcmx, which is 13 kohm with 3.2 pF, about 6 kohm at 4.9 MHz, and
+   not a ground. With a differential drive the two currents cancel in vcmx and
+   the delay is 172.8 ps at mid-scale and 173.1 ps at +-0.25 V a side. Only
+   this even part of each side's delay reaches the differential sample.
+
+Charge read after the input switches open
+   The ``sampler`` deck has no flip switches, so both plates float once phi1s
+   falls. Read 2 to 10 ns later, the top plates' charge had moved by 0.2 to
+   0.3 mV at every level, 0 V included, where in the whole macro it holds to
+   within 3 uV. The charge is now read as phi1s falls, once the top-plate
+   switches are open and before the input switches open; 0.2 ns earlier it
+   differs by less than 7 uV.
+
+Noise records in ngspice
+   A ``.save`` line leaves ``.noise`` without its spectra, and the noise
+   plots share one counter with the AC plots, so a noise run after 13 AC runs
+   is ``noise13``. The noise decks save nothing and run their ``.noise``
+   first. Poly resistors (the clock generator's rail dividers) appear in the
+   noise records with thermal terms, so they make noise as they should.
+
+Planted model fault
+   ``tests/faults/tail_replica_width.patch`` types the bias generator's tail
+   replica W=12 for W=1.2. The hand estimate in the patch gives an SNDR of
+   about 20 to 30 dB; the model at tt on the patched copy gives 19.6 dB (slew
+   rate 7.7 V/us, settling 114 ns, HD3 -19.7 dBc, OTA gain 52 dB), against
+   58 dB.
+
 Calibration logic
 -------------------
 

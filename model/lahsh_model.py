@@ -182,13 +182,14 @@ def settling_error(stage, step, time):
 
 
 def settling_time(stage, step, band):
-    """Time from the falling clk edge until the error stays within band, by the settling model, s."""
-    window = settling_window(stage)
-    times = numpy.linspace(0.0, window, 20001)
+    """Time from the falling clk edge until the error stays within band, by the settling model, s.
+
+    The search runs to 20 hold phases, so a stage that misses its window still gives its figure."""
+    times = numpy.linspace(0.0, 20 * stage.hold_phase, 200001)
     errors = numpy.abs(settling_error(stage, numpy.full_like(times, step), times))
     outside = numpy.nonzero(errors > band)[0]
     if len(outside) and outside[-1] == len(times) - 1:
-        raise ModelError("the settling model does not settle within the hold window")
+        raise ModelError(f"the settling model does not settle within {20 * stage.hold_phase * 1e9:.0f} ns")
     return stage.flip_delay + (times[outside[-1] + 1] if len(outside) else 0.0)
 
 
