@@ -128,7 +128,29 @@ those of the schematic.
 | logic_bench, logic_reset | 0 | 0, 0 | | logic |
 | flow_setup, flow_hold | at least 0 ns | 43.5 ns, 0.195 ns | | flow |
 | flow_violations | 0 | 0 | | flow |
-| sndr, model_agreement | | not built | | model |
+| sndr | at least 58 dB | | 62.6 dB, ss_hot (model) | model |
+| model_agreement | at most 0.05 %FS, tt | | 0.00082 %FS (model against transistors) | model_agree |
+
+The model's figures at each corner, from
+`signoff sim signoff/lahsh.toml model --corner C` on 2026-12-25 with the OTA
+extracted (a full-scale 4.890 MHz sine, 4096 samples holding 2003 periods,
+noise drawn with seed 1):
+
+| Figure | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| sndr_db | 62.80 | 63.58 | 62.64 | 62.89 |
+| snr_db, sfdr_db | 62.80, 87.5 | 63.59, 88.3 | 62.65, 87.4 | 62.89, 87.6 |
+| hd2_db, hd3_db | -107.9, -98.0 | -108.5, -97.7 | -108.1, -90.6 | -104.8, -95.6 |
+| sampled noise (kT/C of both sides), uV | 89.4 (91.0) | 78.6 (80.4) | 89.4 (91.8) | 87.9 (90.7) |
+| hold-phase noise, uV | 239.1 | 219.7 | 244.1 | 237.0 |
+| output noise, uV | 255.3 | 233.3 | 260.0 | 252.7 |
+| beta, slew rate | 0.921, 98 V/us | 0.928, 94 V/us | 0.929, 84 V/us | 0.912, 115 V/us |
+| settling of a full-scale hold by the model | 14.2 ns | 14.7 ns | 17.2 ns | 11.7 ns |
+
+The noise comes from `.noise` runs, since ngspice has no periodic noise
+analysis: the sampled charge noise of the track phase and the output noise of
+the hold phase held for ever, from 2.4 kHz (the record's bin) up. The model is
+described in the datasheet, `doc/datasheet.rst`.
 
 The drawn OTA has its own configuration, `signoff/lahsh_ota.toml`, which
 checks its DRC (KLayout and Magic), its LVS match and `ota_gain` on the
