@@ -48,6 +48,8 @@ ccm cmfb 0 1
 .save v(outp) v(outn)
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 ac dec 20 1 10g
 let gain = v(outp) - v(outn)
 let gain_db = db(gain)
@@ -58,5 +60,6 @@ meas ac phase_ugf find phase_deg when gain_db=0 fall=1
 let gbw_mhz = ugf/1e6
 let pm_open_deg = 180 + phase_ugf
 print gbw_mhz pm_open_deg
+wrdata ota_ac.txt gain
 .endc
 .end

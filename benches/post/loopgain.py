@@ -63,15 +63,20 @@ def phase_margin(frequency, gain):
     return margin, frequency_at
 
 
-def measure(folder, tag):
-    """Read the two runs of one probe and return (margin, crossover)."""
+def loop_gain(folder, tag):
+    """Frequencies and loop gain from the two runs of one probe."""
     names = ["probe_v", "probe_i"]
+    folder = pathlib.Path(folder)
     frequency, first = waves.read(folder / f"loop_{tag}_v.txt", names, complex_values=True)
     other, second = waves.read(folder / f"loop_{tag}_i.txt", names, complex_values=True)
     if len(other) != len(frequency) or any(abs(x - y) > 1e-6 * x for x, y in zip(frequency, other)):
         raise waves.WaveError(f"loop_{tag}: the two runs have different frequencies")
-    gain = tian((first[names[0]], first[names[1]]), (second[names[0]], second[names[1]]))
-    return phase_margin(frequency, gain)
+    return frequency, tian((first[names[0]], first[names[1]]), (second[names[0]], second[names[1]]))
+
+
+def measure(folder, tag):
+    """Read the two runs of one probe and return (margin, crossover)."""
+    return phase_margin(*loop_gain(folder, tag))
 
 
 def main(argv):

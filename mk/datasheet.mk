@@ -1,0 +1,31 @@
+# Datasheet runs and figures
+
+DATASHEET_RUNS ?= build/datasheet
+DATASHEET_CORNERS := tt ss_cold ss_hot ff_cold
+DATASHEET_BENCHES := ota_ac hold_loop cmfb_loop booster_loop settle th_run
+DATASHEET_UNIT := clkgen_phases bias_startup trimdac_step latch_decision bootstrap_restore bootstrap_stress
+
+.PHONY: datasheet datasheet_runs datasheet_plots
+
+# every run behind the figures, two simulations at a time; about 80 minutes
+datasheet_runs: rtl layout
+	@mkdir -p $(DATASHEET_RUNS)/unit
+	@set -e; for bench in $(DATASHEET_BENCHES); do \
+	  echo "datasheet: $$bench at $(DATASHEET_CORNERS)"; \
+	  signoff sim -j 2 $(CONFIG) $$bench --corner $$(echo $(DATASHEET_CORNERS) | tr ' ' ,) --out $(DATASHEET_RUNS)/$$bench; \
+	done
+	@echo "datasheet: calib with its mismatch samples at tt"
+	@signoff sim -j 2 $(CONFIG) calib --corner tt --out $(DATASHEET_RUNS)/calib
+	@set -e; for corner in $(DATASHEET_CORNERS); do \
+	  $(MAKE) -s --no-print-directory unit_one UNIT_NAME=bootstrap_ron CORNER=$$corner UNIT_BUILD=$(DATASHEET_RUNS)/unit/$$corner; \
+	done
+	@set -e; for name in $(DATASHEET_UNIT); do \
+	  $(MAKE) -s --no-print-directory unit_one UNIT_NAME=$$name CORNER=tt UNIT_BUILD=$(DATASHEET_RUNS)/unit/tt; \
+	done
+
+# the committed figures in doc/, from the runs
+datasheet_plots:
+	python3 benches/post/datasheet.py $(DATASHEET_RUNS) doc
+
+datasheet: datasheet_runs
+	$(MAKE) -s --no-print-directory datasheet_plots
