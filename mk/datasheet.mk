@@ -3,11 +3,11 @@
 DATASHEET_RUNS ?= build/datasheet
 DATASHEET_CORNERS := tt ss_cold ss_hot ff_cold
 DATASHEET_BENCHES := ota_ac hold_loop cmfb_loop booster_loop settle th_run
-DATASHEET_UNIT := clkgen_phases bias_startup trimdac_step latch_decision bootstrap_restore bootstrap_stress
+DATASHEET_UNIT := clkgen_phases bias_startup trimdac_step latch_decision bootstrap_restore bootstrap_stress latch_offset
 
 .PHONY: datasheet datasheet_runs datasheet_plots
 
-# every run behind the figures, two simulations at a time; about 80 minutes
+# every run behind the figures, two simulations at a time; about 90 minutes
 datasheet_runs: rtl layout
 	@mkdir -p $(DATASHEET_RUNS)/unit
 	@set -e; for bench in $(DATASHEET_BENCHES); do \

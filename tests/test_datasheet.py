@@ -144,3 +144,51 @@ def test_garbled_file_fails(tmp_path):
 def test_missing_output_folder_fails(tmp_path):
     ota_runs(tmp_path)
     assert datasheet.main(["datasheet", str(tmp_path), str(tmp_path / "absent"), "--only", "ota_gain"]) == 1
+
+
+def unit_logs(root, skip=None):
+    for corner in datasheet.CORNERS:
+        folder = root / "unit" / corner
+        folder.mkdir(parents=True)
+        lines = [f"ron_{key}_ohm = {30 + k}" for k, key in enumerate(datasheet.RON_POINTS) if key != skip]
+        (folder / "bootstrap_ron.log").write_text("\n".join(lines) + "\n")
+
+
+def test_switch_figure_drawn(tmp_path):
+    unit_logs(tmp_path)
+    out = tmp_path / "out"
+    out.mkdir()
+    assert datasheet.main(["datasheet", str(tmp_path), str(out), "--only", "switch"]) == 0
+    assert (out / "datasheet_switch.png").is_file()
+
+
+def test_switch_point_missing_fails(tmp_path):
+    unit_logs(tmp_path, skip="095")
+    out = tmp_path / "out"
+    out.mkdir()
+    assert datasheet.main(["datasheet", str(tmp_path), str(out), "--only", "switch"]) == 1
+
+
+def settle_runs(root):
+    import test_transient
+    for corner in datasheet.CORNERS:
+        folder = root / "settle" / "spec" / "settle" / corner
+        folder.mkdir(parents=True)
+        test_transient.settle_record(folder, 3e-9, 5e-9)
+
+
+def test_settling_figure_drawn(tmp_path):
+    print("two stretched holds at each corner, 3 ns and 5 ns time constants")
+    settle_runs(tmp_path)
+    out = tmp_path / "out"
+    out.mkdir()
+    assert datasheet.main(["datasheet", str(tmp_path), str(out), "--only", "settling"]) == 0
+    assert (out / "datasheet_settling.png").is_file()
+
+
+def test_settling_without_its_record_fails(tmp_path):
+    settle_runs(tmp_path)
+    (tmp_path / "settle" / "spec" / "settle" / "ss_cold" / "settle.txt").unlink()
+    out = tmp_path / "out"
+    out.mkdir()
+    assert datasheet.main(["datasheet", str(tmp_path), str(out), "--only", "settling"]) == 1
