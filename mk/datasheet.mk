@@ -7,7 +7,7 @@ DATASHEET_UNIT := clkgen_phases bias_startup trimdac_step latch_decision bootstr
 
 .PHONY: datasheet datasheet_runs datasheet_plots
 
-# every run behind the figures, two simulations at a time; about 90 minutes
+# every run behind the figures, two simulations at a time; about 75 minutes
 datasheet_runs: rtl layout
 	@mkdir -p $(DATASHEET_RUNS)/unit
 	@set -e; for bench in $(DATASHEET_BENCHES); do \

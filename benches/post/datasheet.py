@@ -247,7 +247,7 @@ def startup(runs, out, source):
     output.set_title("Differential output at tt: calibration, then full-scale levels of alternating sign")
     errors.axhspan(-HOLD_LIMIT_PCT, HOLD_LIMIT_PCT, color="0.9", zorder=0)
     errors.set_xlabel("held sample after done")
-    errors.set_ylabel("held error (%FS)")
+    errors.set_ylabel("held minus input (%FS)")
     errors.set_title("Held-sample error at the end of each hold")
     errors.legend(fontsize=8)
     for axis in (biases, output, errors):

@@ -1,0 +1,418 @@
+LAHSH datasheet (draft)
+=======================
+
+LAHSH is a fully differential track-and-hold for the receive ADC of a
+wearable ultrasound patch, in SKY130 at 1.8 V. It samples at 10 MS/s on two
+1 pF MIM capacitors through bootstrapped switches, and holds the sample with
+a flip-around stage around a folded-cascode OTA whose four cascodes are each
+regulated by their own booster amplifier. The held output settles to 0.1%
+of full scale within the first half of the hold phase at every corner. At
+enable the macro trims the offset of its own OTA with a latch, a six-bit
+current DAC and a successive-approximation search (``lahsh_cal``) before it
+starts to track and hold.
+
+This draft gives the figures of the design as it stands. The error and noise
+model is not built yet, so the SNDR and the noise figures are missing (see
+`Not yet characterised`_).
+
+Design
+------
+
+While clk is high, the input switches put vinp and vinn on the bottom plates
+of the sampling capacitors, and the top plates are held at the OTA input
+common mode vcmx, which the bias block sets near 1.0 V. The top-plate
+switches open first, so the sampled charge is set by a switch at a fixed
+voltage. While clk is low, each bottom plate flips onto the output of the
+same side and the OTA drives the held difference with a feedback factor of
+about 0.9. The outputs are shorted together while the macro tracks, so every
+hold phase starts from zero differential output.
+
+A switched-capacitor common-mode feedback circuit sets the output common
+mode to vcm. The six switches of the signal path are bootstrapped, with the
+gate lifted about 0.73 vdd above the input, and no device of any switch sees
+more than the supply. The block diagram and the cell of each block are in
+the LAHSH README (Design).
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Condition
+     - Value
+     - Note
+   * - Supply vdd
+     - 1.7 to 1.9 V
+     -
+   * - Temperature
+     - -10 to 70 C
+     -
+   * - Sample rate
+     - 10 MS/s
+     - clk at 50% duty cycle
+   * - Input range
+     - 1 Vpp differential
+     - 0.25 V each side about vcm
+   * - Output load
+     - 1 pF each side
+     - the ADC's sampling capacitor
+   * - Input source impedance
+     - 50 ohm each side
+     - as simulated
+   * - clk edges
+     - 0.1 ns through 50 ohm
+     - as simulated
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 20 40
+
+   * - Port
+     - Direction
+     - Level
+     - Description
+   * - vdd, vss
+     - supply
+     - analog
+     - one analog supply
+   * - vinp, vinn
+     - input
+     - 0.9 V common mode
+     - differential input
+   * - voutp, voutn
+     - output
+     - 0.9 V common mode
+     - held output, valid in the hold phase
+   * - vcm
+     - input
+     - 0.9 V
+     - output common-mode reference, from the ADC
+   * - iref
+     - input
+     - 10 uA
+     - bias reference current, sourced into the pin
+   * - clk
+     - input
+     - digital
+     - sample clock, high tracks and low holds
+   * - en
+     - input
+     - digital
+     - low powers the macro down and clears the search
+   * - cal, rst, strobe, preset, trim[5:0]
+     - input
+     - digital
+     - from ``lahsh_cal``
+   * - cmp
+     - output
+     - digital
+     - latch decision to ``lahsh_cal``
+
+Keep en low until vdd is within its range. Drive cal, rst, strobe, preset
+and trim[5:0] from ``lahsh_cal``, clocked by the same clk, and feed cmp back
+to it.
+
+Timing
+------
+
+The hold phase starts at the falling clk edge at the pin. The flip switches
+close a few nanoseconds after that edge (see `Block figures`_), and the
+settling time below includes that delay. Sample the output at the end of
+the hold phase, just before the rising clk edge.
+
+At enable, ``lahsh_bias`` holds the clock generator in its calibration state
+until vcmx is up, and ``lahsh_cal`` runs the sequence below. Every count is a
+parameter of ``lahsh_cal``, given here at its default.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 15 55
+
+   * - Step
+     - Cycles
+     - What the macro does
+   * - Synchroniser
+     - 2
+     - en passes two flip-flops
+   * - Start-up wait
+     - 16
+     - biases, boosters and CMFB start at mid-code 100000; preset is high
+       for the first 8 cycles
+   * - Each of six bits
+     - 8
+     - 2 cycles with the trial code and the outputs reset, 5 cycles of
+       open-loop integration with the OTA inputs shorted at vcmx, 1 cycle in
+       which the latch fires at the falling clk edge
+   * - Final code
+     - 2
+     - the code settles with the outputs reset, then done rises
+
+The sequence takes 68 cycles (6.8 us at 10 MS/s) from en to done. If en
+falls at any time, the macro powers down and the search starts over when en
+returns.
+
+Electrical characteristics
+--------------------------
+
+Each figure comes from one ``signoff sim`` run of the bench named, run on
+2026-12-25 at the four sign-off corners: tt at 1.8 V and 27 C, ss at 1.7 V
+and -10 C (ss_cold) and 70 C (ss_hot), ff at 1.9 V and -10 C (ff_cold), with
+high passives at ss and low passives at ff. In these runs the OTA is
+simulated from its extracted layout (capacitance only) and every other block
+from its schematic with estimated wire loads. The worst column names the
+corner where the worst figure falls. The limits are the specification's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 20 14 22
+
+   * - Parameter
+     - tt
+     - Worst
+     - Limit
+     - Bench
+   * - Settling to 0.1% of a 1 V differential step
+     - 14.4 ns
+     - 18.1 ns, ss_hot
+     - at most 40 ns
+     - ``settle``
+   * - Switch stress margin (supply less the largest device voltage)
+     - 68.8 mV
+     - 68.8 mV, tt
+     - at least 0 mV
+     - ``settle``
+   * - Top-plate residual at the end of track
+     - 0.011 mV
+     - 0.019 mV, ss_hot
+     -
+     - ``settle``
+   * - Held-sample error after calibration
+     - 0.0190 %FS
+     - 0.0197 %FS, ss_hot
+     - at most 0.1 %FS
+     - ``th_run``
+   * - Start-up, enable to every bias settled and done
+     - 7.05 us
+     - 7.15 us, ss_cold and ss_hot
+     - at most 10 us
+     - ``th_run``
+   * - Supply current at 10 MS/s
+     - 0.750 mA
+     - 0.780 mA, ff_cold
+     - at most 2.4 mA at tt
+     - ``th_run``
+   * - OTA DC gain at the output common mode
+     - 95.6 dB
+     - 91.6 dB, ss_hot
+     - at least 80 dB (90 dB at tt, stretch)
+     - ``ota_ac``
+   * - OTA unity-gain frequency, 1.35 pF a side
+     - 118 MHz
+     - 94 MHz, ss_hot
+     -
+     - ``ota_ac``
+   * - Hold loop phase margin
+     - 83.9 deg
+     - 82.9 deg, ff_cold
+     - at least 60 deg
+     - ``hold_loop``
+   * - Hold loop crossover
+     - 96 MHz
+     - 79 MHz, ss_hot
+     -
+     - ``hold_loop``
+   * - CMFB loop phase margin, hold phase
+     - 93.7 deg
+     - 90.5 deg, ss_cold
+     - at least 55 deg
+     - ``cmfb_loop``
+   * - N booster loop phase margin
+     - 66.7 deg
+     - 65.6 deg, ff_cold
+     - at least 60 deg
+     - ``booster_loop``
+   * - P booster loop phase margin
+     - 66.0 deg
+     - 62.6 deg, ff_cold
+     - at least 60 deg
+     - ``booster_loop``
+   * - OTA offset after calibration, worst of 16 mismatch samples
+     - 0.758 mV
+     -
+     - at most 1.5 mV
+     - ``calib``
+   * - OTA offset at mid-code, same samples
+     - -5.35 to 4.37 mV
+     -
+     - reported
+     - ``calib``
+
+The offsets are referred to the OTA input as the held output times the
+feedback factor (0.9), so they also hold the differential charge injection of
+the top-plate switches. The ``calib`` run draws 16 mismatch samples at tt
+only. The extracted OTA names its devices otherwise than its schematic, so
+its mismatch draws are not those of a schematic run.
+
+Block figures
+-------------
+
+These come from the unit benches, which simulate each block from its
+schematic, run on 2026-12-25 at tt with ``make unit_one`` (``bootstrap_ron``
+at the four corners too).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 30 20
+
+   * - Figure
+     - Value
+     - Bench
+   * - Input switch on-resistance, 0.65 to 1.15 V
+     - 32.0 to 35.0 ohm (44.4 to 50.1 ohm at ss_hot)
+     - ``bootstrap_ron``
+   * - Gate boost of the input, top-plate and flip switches
+     - 0.729, 0.699 and 0.729 vdd
+     - ``bootstrap_stress``
+   * - Top-plate switch below threshold before the input switch gate falls
+     - 0.625 ns
+     - ``bootstrap_stress``
+   * - Top-plate restore time constant after a 125 mV kick
+     - 0.148 ns
+     - ``bootstrap_restore``
+   * - Flip switches closed after the falling clk edge
+     - 3.45 ns
+     - ``clkgen_phases``
+   * - Non-overlap, track to hold and hold to track
+     - 2.25 ns and 2.12 ns
+     - ``clkgen_phases``
+   * - Last bias settled within 2 mV after en (vcmx)
+     - 389 ns
+     - ``bias_startup``
+   * - Bias, OTA and trim DAC supply current with en low
+     - 2.2 nA
+     - ``bias_startup``
+   * - Trim DAC step, and its differential range
+     - 0.497 uA, -15.9 to +15.4 uA
+     - ``trimdac_step``
+   * - Latch decision time, 1 mV at 0.9 V common mode
+     - 0.58 ns
+     - ``latch_decision``
+   * - Latch offset, sigma and worst of 16 mismatch seeds
+     - 6.85 mV and 13.2 mV
+     - ``latch_offset``
+
+Typical performance curves
+--------------------------
+
+Each plot is drawn by ``benches/post/datasheet.py`` (``make datasheet``) from
+the runs named in its caption, and is committed with that script.
+
+.. figure:: datasheet_settling.png
+
+   Hold-phase settling after full-scale input steps, both polarities, at the
+   four corners (``settle``, extracted OTA, 2026-12-25). The output starts
+   each hold from zero, since the outputs are shorted while the macro
+   tracks. The shaded band is 0.1% of the 1 V step.
+
+.. figure:: datasheet_ota_gain.png
+
+   OTA open-loop differential gain and phase with 1.35 pF on each output, at
+   the four corners (``ota_ac``, extracted OTA, 2026-12-25).
+
+.. figure:: datasheet_loops.png
+
+   Loop gain of the hold loop, the CMFB loop with its switches held in the
+   hold phase, and the N and P booster loops, broken by Tian's probe at the
+   four corners (``hold_loop``, ``cmfb_loop``, ``booster_loop``, extracted
+   OTA, 2026-12-25). Each booster loop is broken at the gate of every
+   cascode finger of the positive side of the drawn OTA.
+
+.. figure:: datasheet_startup.png
+
+   The whole track-and-hold with ``lahsh_cal`` from enable: bias nodes and
+   differential output at tt, and the error of every held sample from the
+   third after done at the four corners (``th_run``, extracted OTA,
+   2026-12-25). The input alternates between full-scale levels of opposite
+   sign, so every track phase sees a full-scale step. This run has no
+   mismatch, so the trial of the first bit, at mid-code, integrates almost
+   nothing. vcmx dips when the clock generator leaves its calibration state
+   at done, and the last bias is back within 2 mV 0.2 to 0.4 us later.
+
+.. figure:: datasheet_calibration.png
+
+   The open-loop OTA output through the search, and the offset before and
+   after the search, for 16 mismatch samples at tt (``calib``, extracted
+   OTA, 2026-12-25).
+
+.. figure:: datasheet_switch.png
+
+   On-resistance of the bootstrapped input switch against its input level,
+   with 100 uA through it, at the four corners (unit bench
+   ``bootstrap_ron``, schematic, 2026-12-25).
+
+Layout
+------
+
+The boosted OTA is drawn by ``layout/lahsh_ota.py`` and takes 70.6 um by
+53.6 um (3786 um2). Its input pair is common-centroid, the tail, fold
+sources, sinks and CMFB devices are interdigitated with dummies at both
+ends, the two halves are mirror images, and each booster sits beside the
+cascode that it drives. Every other block is a schematic with estimated wire
+loads and is not drawn yet.
+
+.. figure:: lahsh_ota_layout.png
+
+   The boosted OTA as drawn (``make layout``, plotted by
+   ``layout/plot_layout.py``).
+
+Not yet characterised
+---------------------
+
+The following were not run, and this draft gives no figure for them.
+
+SNDR and noise
+   The specification asks an SNDR of at least 58 dB for a full-scale
+   4.9 MHz input at every corner, from a model of the circuit's errors and
+   noise with the kT/C and OTA noise estimated from ``.noise``. That model is
+   not built, so neither the SNDR nor its agreement with the transistors
+   (within 0.05% of full scale at tt) is known. ngspice devices are silent in
+   a transient run, so no figure above holds any noise.
+
+Linearity
+   The held-sample error above is taken at two levels (+0.5 V and -0.5 V).
+   The distortion that the input switch's change of on-resistance leaves at
+   4.9 MHz is a term of the model and is not known yet.
+
+Offset at other corners
+   The ``calib`` run draws its mismatch samples at tt alone. The search
+   itself runs at every corner in ``th_run``, without mismatch.
+
+20 MS/s
+   The design is not simulated at 20 MS/s. At that rate the hold phase is
+   25 ns and needs settling within 22 ns at the worst corner, against the
+   18.1 ns measured here at 10 MS/s (ss_hot). The calibration needs ten
+   integration cycles a bit there, which is the ``INTEGRATE`` parameter of
+   ``lahsh_cal``. The shorter track phase, which must restore the top plates
+   and track a full-scale step in 25 ns, is not checked.
+
+Start-up hold released at a clk edge
+   With cal held low at enable (as in ``settle``, not with ``lahsh_cal``),
+   the start-up hold of ``lahsh_bias`` lets go asynchronously to clk. At ff,
+   1.7 V, 70 C with low passives it let go just after a falling clk edge, the
+   input switch phase gave a runt pulse, and the switch stress margin was
+   -24.3 mV (``make crossings``, run on 2026-12-25). With ``lahsh_cal`` driving cal, the hold
+   lasts until the search ends, which is aligned to clk, so the runt cannot
+   occur. This is open.
+
+Layout
+   Only the OTA is drawn. The switches, hold stage, CMFB, bias, trim DAC,
+   latch and clock generator are simulated from their schematics with
+   estimated wire loads.
+
+Power-supply and common-mode rejection
+   Not simulated.

@@ -160,7 +160,8 @@ over 16 mismatch seeds), on 2026-12-25:
 | non-overlap, track to hold and hold to track | 2.25 ns, 2.12 ns |
 
 Rows that are not met, and parts that are not built, are listed in
-`signoff/pending`.
+`signoff/pending`. The [LAHSH datasheet](doc/datasheet.rst) gives the
+operating conditions, the timing and the curves behind these figures.
 
 ## Using it
 
@@ -176,6 +177,7 @@ installs the Python packages in `requirements.txt`. Both commands below run it.
 | `make sim CORNER=ss_cold` | the same at another sign-off corner |
 | `make unit CORNER=tt` | unit benches of the switches, clocks, CMFB, latch and trim DAC |
 | `make layout` | the OTA's GDS; `make plots` redraws `doc/lahsh_ota_layout.png` from it |
+| `make datasheet` | the runs behind the datasheet into `build/datasheet` (about 75 minutes, two simulations at a time), then its figures in `doc/`; `make datasheet_plots` redraws the figures from those runs |
 | `make crossings` | every loop bench, `ota_ac`, `settle` and unit bench at the four crossings of the supply, temperature, process and passive ranges, outside CI, with a table of every figure; it fails on a failed run or a missed row |
 | `.ci/run` | setup, build, tests, `signoff run` on each configuration, and the open items |
 
