@@ -3,6 +3,8 @@
 DATASHEET_RUNS ?= build/datasheet
 DATASHEET_CORNERS := tt ss_cold ss_hot ff_cold
 DATASHEET_BENCHES := ota_ac hold_loop cmfb_loop booster_loop settle th_run
+DATASHEET_SAMPLED := calib
+DATASHEET_SWEPT := bootstrap_ron
 DATASHEET_UNIT := clkgen_phases bias_startup trimdac_step latch_decision bootstrap_restore bootstrap_stress latch_offset
 
 .PHONY: datasheet datasheet_runs datasheet_plots
@@ -14,11 +16,13 @@ datasheet_runs: rtl layout
 	  echo "datasheet: $$bench at $(DATASHEET_CORNERS)"; \
 	  signoff sim -j 2 $(CONFIG) $$bench --corner $$(echo $(DATASHEET_CORNERS) | tr ' ' ,) --out $(DATASHEET_RUNS)/$$bench; \
 	done
-	@echo "datasheet: calib with its mismatch samples at tt"
-	@signoff sim -j 2 $(CONFIG) calib --corner tt --out $(DATASHEET_RUNS)/calib
-	@set -e; for corner in $(DATASHEET_CORNERS); do \
-	  $(MAKE) -s --no-print-directory unit_one UNIT_NAME=bootstrap_ron CORNER=$$corner UNIT_BUILD=$(DATASHEET_RUNS)/unit/$$corner; \
+	@set -e; for bench in $(DATASHEET_SAMPLED); do \
+	  echo "datasheet: $$bench with its mismatch samples at tt"; \
+	  signoff sim -j 2 $(CONFIG) $$bench --corner tt --out $(DATASHEET_RUNS)/$$bench; \
 	done
+	@set -e; for name in $(DATASHEET_SWEPT); do for corner in $(DATASHEET_CORNERS); do \
+	  $(MAKE) -s --no-print-directory unit_one UNIT_NAME=$$name CORNER=$$corner UNIT_BUILD=$(DATASHEET_RUNS)/unit/$$corner; \
+	done; done
 	@set -e; for name in $(DATASHEET_UNIT); do \
 	  $(MAKE) -s --no-print-directory unit_one UNIT_NAME=$$name CORNER=tt UNIT_BUILD=$(DATASHEET_RUNS)/unit/tt; \
 	done
