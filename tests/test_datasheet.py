@@ -192,3 +192,11 @@ def test_settling_without_its_record_fails(tmp_path):
     out = tmp_path / "out"
     out.mkdir()
     assert datasheet.main(["datasheet", str(tmp_path), str(out), "--only", "settling"]) == 1
+
+
+def test_limits_come_from_the_locked_file():
+    assert datasheet.limit("offset_trimmed") == 1.5
+    assert datasheet.limit("hold_corners") == 0.1
+    assert datasheet.limit("ota_gain") == 80
+    with pytest.raises(datasheet.SheetError):
+        datasheet.limit("offset_untrimmed")

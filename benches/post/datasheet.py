@@ -5,6 +5,7 @@ import math
 import pathlib
 import re
 import sys
+import tomllib
 
 import matplotlib
 
@@ -19,6 +20,7 @@ else:
     from . import calib, loopgain, settle, th_run, transient, waves  # noqa: E402
 
 GENERATOR = "benches/post/datasheet.py"
+LIMITS = pathlib.Path(__file__).resolve().parents[2] / "signoff" / "lahsh.limits.toml"
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
 LABELS = {"tt": "tt, 1.8 V, 27 C", "ss_cold": "ss, 1.7 V, -10 C", "ss_hot": "ss, 1.7 V, 70 C",
           "ff_cold": "ff, 1.9 V, -10 C"}
@@ -28,14 +30,24 @@ ERROR_FLOOR_MV = 1e-3
 ERROR_CEILING_MV = 2e3
 SETTLE_SPAN_NS = 100.0
 BETA = 0.9
-TRIMMED_LIMIT_MV = 1.5
-HOLD_LIMIT_PCT = 0.1
 RON_POINTS = {"065": 0.65, "075": 0.75, "085": 0.85, "095": 0.95, "105": 1.05, "115": 1.15}
 FIGURE = re.compile(r"^([a-z0-9_]+) += ([-+0-9.eE]+)$")
 
 
 class SheetError(Exception):
     """A run folder that lacks what a figure needs"""
+
+
+def limit(row):
+    """A specification row's bound, from the locked limits."""
+    try:
+        rows = tomllib.loads(LIMITS.read_text())["spec"]
+    except (OSError, KeyError, tomllib.TOMLDecodeError) as error:
+        raise SheetError(f"{LIMITS}: {error}") from None
+    for entry in rows:
+        if entry.get("name") == row and ("max" in entry or "min" in entry):
+            return entry.get("max", entry.get("min"))
+    raise SheetError(f"{LIMITS}: no bound for {row}")
 
 
 def run_folder(runs, bench, corner):
@@ -245,7 +257,8 @@ def startup(runs, out, source):
     output.set_xlabel("time from en (us)")
     output.set_ylabel("voutp - voutn (V)")
     output.set_title("Differential output at tt: calibration, then full-scale levels of alternating sign")
-    errors.axhspan(-HOLD_LIMIT_PCT, HOLD_LIMIT_PCT, color="0.9", zorder=0)
+    bound = limit("hold_corners")
+    errors.axhspan(-bound, bound, color="0.9", zorder=0)
     errors.set_xlabel("held sample after done")
     errors.set_ylabel("held minus input (%FS)")
     errors.set_title("Held-sample error at the end of each hold")
@@ -278,7 +291,8 @@ def calibration(runs, out, source):
     samples = range(1, len(raw) + 1)
     offsets.bar([k - 0.2 for k in samples], raw, width=0.4, color="0.6", label="at mid-code (signed)")
     offsets.bar([k + 0.2 for k in samples], trimmed, width=0.4, color="black", label="after the search (magnitude)")
-    offsets.axhspan(-TRIMMED_LIMIT_MV, TRIMMED_LIMIT_MV, color="0.92", zorder=0, label="limit after trim")
+    bound = limit("offset_trimmed")
+    offsets.axhspan(-bound, bound, color="0.92", zorder=0, label="limit after trim")
     offsets.set_xlabel("mismatch sample")
     offsets.set_ylabel("input-referred offset (mV)")
     offsets.set_title(f"Offset before and after trim: raw {min(raw):.2f} to {max(raw):.2f} mV, "
