@@ -79,7 +79,8 @@ gives their values and the run that made each.
      - The claim is dropped. The cycle counts of ``lahsh_cal`` are
        parameters.
      - Logic bench runs a second parameter set with 10 integration cycles;
-       ``settle`` figures give the gap to 22 ns.
+       ``settle`` figures give the gap to 22 ns, stated in the LAHSH
+       datasheet (Not yet characterised, 20 MS/s).
    * - S1
      - A live input during calibration reaches the bottom plates through the
        input switches while the top plates settle to vcmx, which adds a false
