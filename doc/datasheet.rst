@@ -373,7 +373,7 @@ loads and is not drawn yet.
 Not yet characterised
 ---------------------
 
-The following were not run, and this draft gives no figure for them.
+This draft gives no figure, or a partial one, for the following.
 
 SNDR and noise
    The specification asks an SNDR of at least 58 dB for a full-scale
@@ -394,22 +394,23 @@ Offset at other corners
 
 20 MS/s
    The design is not simulated at 20 MS/s. At that rate the hold phase is
-   25 ns and needs settling within 22 ns at the worst corner, against the
-   18.1 ns measured here at 10 MS/s (ss_hot). The calibration needs ten
-   integration cycles a bit there, which is the ``INTEGRATE`` parameter of
-   ``lahsh_cal``. The shorter track phase, which must restore the top plates
-   and track a full-scale step in 25 ns, is not checked.
+   25 ns and needs settling within 22 ns at the worst corner, which the
+   worst settling time above (ss_hot, at 10 MS/s) meets by about 4 ns. The
+   calibration needs ten integration cycles a bit there, which is the
+   ``INTEGRATE`` parameter of ``lahsh_cal``. The shorter track phase, which
+   must restore the top plates and track a full-scale step in 25 ns, is not
+   checked.
 
 Start-up hold released at a clk edge
    With cal held low at enable (as in ``settle``, not with ``lahsh_cal``),
    the start-up hold of ``lahsh_bias`` lets go asynchronously to clk. At ff,
    1.7 V, 70 C with low passives it let go just after a falling clk edge, the
    input switch phase gave a runt pulse, and the switch stress margin was
-   -24.3 mV (``make crossings``, run on 2026-12-25). With ``lahsh_cal`` driving cal, the hold
-   lasts until the search ends, which is aligned to clk, so the runt cannot
-   occur. This is open.
+   -24.3 mV (``make crossings``, run on 2026-12-25). With ``lahsh_cal``
+   driving cal, the hold lasts until the search ends, which is aligned to
+   clk, so the runt cannot occur. The release is open.
 
-Layout
+Blocks not drawn
    Only the OTA is drawn. The switches, hold stage, CMFB, bias, trim DAC,
    latch and clock generator are simulated from their schematics with
    estimated wire loads.
