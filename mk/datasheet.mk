@@ -2,7 +2,7 @@
 
 DATASHEET_RUNS ?= build/datasheet
 DATASHEET_CORNERS := tt ss_cold ss_hot ff_cold
-DATASHEET_BENCHES := ota_ac hold_loop cmfb_loop booster_loop settle th_run
+DATASHEET_BENCHES := ota_ac hold_loop cmfb_loop booster_loop settle th_run model
 DATASHEET_SAMPLED := calib
 DATASHEET_SWEPT := bootstrap_ron
 DATASHEET_UNIT := clkgen_phases bias_startup trimdac_step latch_decision bootstrap_restore bootstrap_stress latch_offset

@@ -200,3 +200,42 @@ def test_limits_come_from_the_locked_file():
     assert datasheet.limit("ota_gain") == 80
     with pytest.raises(datasheet.SheetError):
         datasheet.limit("offset_untrimmed")
+
+
+def model_runs(root, sndr=(62.8, 63.6, 62.6, 62.9)):
+    """Model runs with a spectrum at tt and figures at every corner"""
+    for corner, value in zip(datasheet.CORNERS, sndr):
+        folder = root / "model" / "spec" / "model" / corner
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(
+            f"model: running track\nsndr_db = {value}\nsfdr_db = 87.5\nhd3_db = -98.0\ninput_mhz = 4.89014\n"
+            "samples = 4096\n")
+        lines = ["frequency_hz,amplitude_dbfs"]
+        lines += [f"{k * 2441.4:.1f},{0.0 if k == 2003 else -120.0}" for k in range(2049)]
+        (folder / "spectrum.csv").write_text("\n".join(lines) + "\n")
+
+
+def test_spectrum_read_back(tmp_path):
+    print("datasheet: a spectrum with its tone at 4.890 MHz reads back")
+    model_runs(tmp_path)
+    frequency, amplitude = datasheet.read_spectrum(tmp_path / "model" / "spec" / "model" / "tt")
+    assert len(frequency) == 2049
+    assert frequency[amplitude.index(max(amplitude))] == pytest.approx(4.89e6, rel=1e-3)
+
+
+def test_spectrum_figure_drawn(tmp_path):
+    print("datasheet: the spectrum figure is drawn")
+    model_runs(tmp_path)
+    out = tmp_path / "out"
+    out.mkdir()
+    assert datasheet.main(["datasheet", str(tmp_path), str(out), "--only", "spectrum"]) == 0
+    assert (out / "datasheet_spectrum.png").stat().st_size > 5000
+
+
+@pytest.mark.parametrize("text", ["", "frequency_hz,amplitude_dbfs\n0,-80\n", "frequency_hz,amplitude_dbfs\n0,-80\n1,x\n"])
+def test_garbled_spectrum_fails(tmp_path, text):
+    print("datasheet: an empty, short or garbled spectrum fails")
+    model_runs(tmp_path)
+    (tmp_path / "model" / "spec" / "model" / "tt" / "spectrum.csv").write_text(text)
+    with pytest.raises(datasheet.SheetError):
+        datasheet.read_spectrum(tmp_path / "model" / "spec" / "model" / "tt")
