@@ -45,10 +45,18 @@ rhold_n outn hold_n r='1e12 - {hold}*(1e12 - 1e-3)'
 vsense_p out_level hold_p 0
 vsense_n out_level hold_n 0
 
-* stands for the clocked CMFB: (output CM - vcm) x 10 onto cmfb_ref
-ecm cmfb_drive 0 vol='v(cmfb_ref) + 10*((v(outp)+v(outn))/2 - v(vcm))'
-rcm cmfb_drive cmfb 1e12
-ccm cmfb 0 1
+* CMFB held in its hold phase (phi2 closed, phi1 open), with a DC stand-in for
+* the charge on its floating control node through 1e9 ohm: the sense
+* capacitors hold the output CM less (vcm - cmfb_ref), as in the loop benches
+vphase_high phase_high 0 {vdd}
+rphi1 0 phi1 1k
+rphi1_b phase_high phi1_b 1k
+rphi2 phase_high phi2 1k
+rphi2_b 0 phi2_b 1k
+rpreset 0 preset 1k
+xcmfb outp outn vcm cmfb_ref cmfb phi1 phi1_b phi2 phi2_b preset vdd vss lahsh_cmfb
+ecmfb cmfb_dc 0 vol='v(cmfb_ref) + (v(outp) + v(outn))/2 - v(vcm)'
+rcmfb cmfb_dc cmfb 1e9
 
 .control
 set num_threads=1

@@ -77,8 +77,8 @@ the two halves are mirror images, and each booster sits beside the cascode it
 drives.
 
 ![OTA layout](doc/lahsh_ota_layout.png)
- The plan review's faults and their fixes are in `doc/design_review.rst`,
-and the design failures met while building are in `doc/design_notes.rst`.
+The plan review's faults and their fixes are in the [Design review](doc/design_review.rst),
+and the design failures met while building are in the [Design notes](doc/design_notes.rst).
 
 ## Ports
 
@@ -150,7 +150,7 @@ noise drawn with seed 1):
 The noise comes from `.noise` runs, since ngspice has no periodic noise
 analysis: the sampled charge noise of the track phase and the output noise of
 the hold phase held for ever, from 2.4 kHz (the record's bin) up. The model is
-described in the datasheet, `doc/datasheet.rst`.
+described in the [LAHSH datasheet](doc/datasheet.rst) (Error and noise model).
 
 The drawn OTA has its own configuration, `signoff/lahsh_ota.toml`, which
 checks its DRC (KLayout and Magic), its LVS match and `ota_gain` on the
