@@ -1,5 +1,5 @@
-LAHSH datasheet (draft)
-=======================
+LAHSH datasheet
+===============
 
 LAHSH is a fully differential track-and-hold for the receive ADC of a
 wearable ultrasound patch, in SKY130 at 1.8 V. It samples at 10 MS/s on two
@@ -11,9 +11,10 @@ enable the macro trims the offset of its own OTA with a latch, a six-bit
 current DAC and a successive-approximation search (``lahsh_cal``) before it
 starts to track and hold.
 
-This draft gives the figures of the design as it stands. The error and noise
-model is not built yet, so the SNDR and the noise figures are missing (see
-`Not yet characterised`_).
+This datasheet gives the figures of the design as it stands. Each figure
+names the run that made it and whether it comes from the model, the
+schematic or the extracted layout of the OTA. What is not characterised yet
+is listed at the end (`Not yet characterised`_).
 
 Design
 ------
@@ -241,6 +242,21 @@ corner where the worst figure falls. The limits are the specification's.
      - 62.6 deg, ff_cold
      - at least 60 deg
      - ``booster_loop``
+   * - SNDR, full-scale 4.890 MHz input (model)
+     - 62.8 dB
+     - 62.6 dB, ss_hot
+     - at least 58 dB
+     - ``model``
+   * - Output noise, differential rms (model, from ``.noise``)
+     - 255 uV
+     - 260 uV, ss_hot
+     -
+     - ``model``
+   * - Settled hold error, model against transistors
+     - 0.00082 %FS
+     -
+     - at most 0.05 %FS at tt
+     - ``model_agree``
    * - OTA offset after calibration, worst of 16 mismatch samples
      - 0.758 mV
      -
@@ -257,6 +273,114 @@ feedback factor (0.9), so they also hold the differential charge injection of
 the top-plate switches. The ``calib`` run draws 16 mismatch samples at tt
 only. The extracted OTA names its devices otherwise than its schematic, so
 its mismatch draws are not those of a schematic run.
+
+Error and noise model
+---------------------
+
+The model (``model/lahsh_model.py``) predicts the held differential output for
+a record of input samples, one function for each error. Its parameters come
+from block simulations that it runs itself at the corner that ``signoff``
+gives it, with the OTA extracted (``model/blocks.py``, decks in
+``benches/model/``):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 40 32
+
+   * - Error
+     - Equation
+     - Block simulation
+   * - Finite gain and offset
+     - V = g (U - q/Cs) - V_id(V) / beta
+     - ``ota_dc``: the OTA's static transfer at mid-code, output -0.8 to
+       +0.8 V
+   * - Feedback factor and flip gain
+     - beta = (Cs + Cc) / Ctop, g = Cs / (Cs + Cc)
+     - ``capacitance``: top-plate currents at 1 MHz with the OTA biased
+   * - Charge of the top-plate switches
+     - q/Cs against the sampled level
+     - ``sampler``: the sampling blocks as in use, five levels
+   * - Sampling-time error
+     - U_s = U - dU/dt x tau(U/2)
+     - ``track``: delay at 4.9 MHz against level, differential drive
+   * - Settling
+     - slewing at SR above SR/wu, then the hold loop's two poles
+     - ``hold_loop`` (crossover and margin), ``ota_dc`` (drive),
+       ``clock`` (flip switches' delay)
+   * - Noise
+     - sigma^2 = (g sigma_track)^2 + sigma_hold^2
+     - ``track`` and ``hold_noise``: ``.noise`` from 2.4 kHz up
+
+ngspice has no periodic noise analysis, and its devices are silent in a
+transient run, so the noise is an estimate: the sampled charge noise of the
+track phase held for ever, and the output noise of the hold phase held for
+ever, with the share of the benches' 1e9 ohm DC stand-ins taken out. The
+model bench draws that noise with seed 1 onto 4096 samples of a full-scale
+sine of 2003 periods (4.890 MHz at 10 MS/s) and takes the spectrum with no
+window. Figures from ``signoff sim signoff/lahsh.toml model`` on 2026-12-25:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 16 16
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - SNDR
+     - 62.80 dB
+     - 63.58 dB
+     - 62.64 dB
+     - 62.89 dB
+   * - SFDR, HD3
+     - 87.5, -98.0 dB
+     - 88.3, -97.7 dB
+     - 87.4, -90.6 dB
+     - 87.6, -95.6 dB
+   * - Sampled noise, kT/C of both sides beside it
+     - 89.4 (91.0) uV
+     - 78.6 (80.4) uV
+     - 89.4 (91.8) uV
+     - 87.9 (90.7) uV
+   * - Hold-phase noise
+     - 239 uV
+     - 220 uV
+     - 244 uV
+     - 237 uV
+   * - Feedback factor, slew rate
+     - 0.921, 98 V/us
+     - 0.928, 94 V/us
+     - 0.929, 84 V/us
+     - 0.912, 115 V/us
+   * - Settling of a full-scale hold, model (``settle`` on transistors)
+     - 14.2 (14.4) ns
+     - 14.7 (18.0) ns
+     - 17.2 (18.1) ns
+     - 11.7 (11.8) ns
+
+The hold-phase noise is most of the total; a sixth of its power lies below
+10 MHz, where the OTA's flicker noise is held like an offset that moves from
+sample to sample. The distortion stays below -90 dBc at every corner: the
+sampling delay changes by 0.3 ps over the input range, and the OTA's gain
+hardly falls at full swing (95.2 dB at +-0.4 V, tt). The settling model
+leaves out the booster and CMFB recovery, so at ss_cold it is 3.3 ns short of
+the transistors; the hold window of about 45 ns leaves more than 25 ns
+beyond either.
+
+At tt, ``model_agree`` holds six levels of both signs (+-0.5 V and +-0.25 V)
+on the whole track-and-hold, trim at mid-code and no search, and runs the
+model on the same levels. The transistors hold +0.5 V with -0.182 mV and
+-0.5 V with +0.140 mV, the model with -0.186 mV and +0.147 mV; the worst
+difference is 0.00082 %FS. Most of that hold error is the charge that the
+top-plate switches leave, which follows the sampled level (0.31 mV/V); the
+OTA's finite gain adds less than 0.01 mV.
+
+.. figure:: datasheet_spectrum.png
+
+   The model's output spectrum for a full-scale 4.890 MHz input at tt, with
+   noise (``model``, model fed by block simulations with the extracted OTA,
+   2026-12-25).
 
 Block figures
 -------------
@@ -276,7 +400,7 @@ at the four corners too).
      - 32.0 to 35.0 ohm (44.4 to 50.1 ohm at ss_hot)
      - ``bootstrap_ron``
    * - Gate boost of the input, top-plate and flip switches
-     - 0.729, 0.699 and 0.729 vdd
+     - 0.729, 0.728 and 0.729 vdd
      - ``bootstrap_stress``
    * - Top-plate switch below threshold before the input switch gate falls
      - 0.625 ns
@@ -373,20 +497,7 @@ loads and is not drawn yet.
 Not yet characterised
 ---------------------
 
-This draft gives no figure, or a partial one, for the following.
-
-SNDR and noise
-   The specification asks an SNDR of at least 58 dB for a full-scale
-   4.9 MHz input at every corner, from a model of the circuit's errors and
-   noise with the kT/C and OTA noise estimated from ``.noise``. That model is
-   not built, so neither the SNDR nor its agreement with the transistors
-   (within 0.05% of full scale at tt) is known. ngspice devices are silent in
-   a transient run, so no figure above holds any noise.
-
-Linearity
-   The held-sample error above is taken at two levels (+0.5 V and -0.5 V).
-   The distortion that the input switch's change of on-resistance leaves at
-   4.9 MHz is a term of the model and is not known yet.
+This datasheet gives no figure, or a partial one, for the following.
 
 Offset at other corners
    The ``calib`` run draws its mismatch samples at tt alone. The search
