@@ -31,11 +31,46 @@ xnb out b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29
 * input inverters
 xin_clk clk ck_b vdd vss lahsh_clkgen_inv
 xin_clk2 ck_b ck vdd vss lahsh_clkgen_inv wn=0.84 wp=1.68
-xin_cal cal cal_b vdd vss lahsh_clkgen_inv
-xin_cal2 cal_b cal_t vdd vss lahsh_clkgen_inv
+xin_cal cal request_b vdd vss lahsh_clkgen_inv
+xin_cal2 request_b request vdd vss lahsh_clkgen_inv
 xin_rst rst rst_b vdd vss lahsh_clkgen_inv
 xin_rst2 rst_b rst_t vdd vss lahsh_clkgen_inv
 xin_strobe strobe strobe_b vdd vss lahsh_clkgen_inv
+
+* delayed clock, 9 to 13 ns behind clk
+xdelay_drive clk delay_drive vdd vss lahsh_clkgen_inv
+xdelay_r delay_drive delay_rc vss sky130_fd_pr__res_high_po_0p69 l=64 $ about 30 kohm
+xdelay_c delay_rc vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ about 0.5 pF, 0.69 RC near 10 ns
+xdelay_out delay_rc delayed vdd vss lahsh_clkgen_inv
+xdelay_out2 delayed delayed_b vdd vss lahsh_clkgen_inv
+
+* calibration request, held until the delayed clock rises
+* The request of cal (cal_start of lahsh_bias, which may fall at any instant) ends the hold only
+* at the next rising edge of the delayed clock, 9 to 13 ns into a track phase, so no phase is cut
+* short near a clk edge. The master is driven whenever the delayed clock is low, and its keeper
+* works only while it is high. The slave holds while the delayed clock is low, and a leaker clears
+* it once the request has been low for 0.5 us or more, so in DC with clk low every node of the
+* release is driven and its state follows cal alone.
+xmaster_set hold_master request_b vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ overrides the keeper
+xmaster_clear hold_master delayed_b master_mid vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stacked, overrides the keeper
+xmaster_clear2 master_mid request_b vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stacked, overrides the keeper
+xmaster_inv hold_master hold_master_b vdd vss lahsh_clkgen_inv
+xkeep_p keep_pmid hold_master_b vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper, resolves a request at the edge
+xkeep_pc hold_master delayed_b keep_pmid vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper only while the delayed clock is high
+xkeep_nc hold_master delayed keep_nmid vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper only while the delayed clock is high
+xkeep_n keep_nmid hold_master_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper, resolves a request at the edge
+xslave_pa slave_pmid hold_master_b vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clocked inverter, stacked
+xslave_pb hold_extend delayed_b slave_pmid vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clocked inverter, stacked
+xslave_nb hold_extend delayed slave_nmid vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clocked inverter, stacked
+xslave_na slave_nmid hold_master_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clocked inverter, stacked
+xslave_set hold_extend request_b vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, for little leakage while off
+xslave_c hold_extend vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF, droops well under 0.1 V in one clk low phase
+xquiet_charge quiet vss vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ about 0.6 uA, always on; W=0.42 has no valid ss model at L=20
+xquiet_reset quiet request vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ empties quiet while requested
+xquiet_c quiet vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF, quiet reaches the leaker's threshold 0.5 us or more after the request falls
+xslave_leak hold_extend quiet vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clears the slave once quiet is up
+xhold_gate request hold_extend cal_b vdd vss lahsh_clkgen_nor
+xhold_t cal_b cal_t vdd vss lahsh_clkgen_inv
 
 * track chain: early (phi1e), main (phi1), late (phi1s)
 * The long inverter (l=1.5) puts 0.77 ns between phi1e and phi1s falling at tt (0.58 ns at

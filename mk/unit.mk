@@ -33,10 +33,14 @@ endef
 
 # unit_run NAME: run NAME.sp in UNIT_BUILD, print its figures, fail on any error or failed measure
 # A failed dynamic gmin step is a note: ngspice goes on to true gmin and source stepping, and
-# prints another "failed" line if those fail too.
+# prints another "failed" line if those fail too. A bench with benches/post/unit_NAME.py gets its
+# figures from that script, run in UNIT_BUILD on the files that the deck wrote.
 define unit_run
 cd $(UNIT_BUILD) && ngspice -b $(1).sp > $(1).log 2>&1 || { echo "unit: $(1) failed, see $(UNIT_BUILD)/$(1).log"; exit 1; }; \
 if grep -E "[Ee]rror:|failed" $(1).log | grep -qvx "Warning: Dynamic gmin stepping failed"; then echo "unit: $(1) has errors, see $(UNIT_BUILD)/$(1).log"; exit 1; fi; \
+if [ -f $(CURDIR)/benches/post/unit_$(1).py ]; then \
+  python3 $(CURDIR)/benches/post/unit_$(1).py . >> $(1).log 2>&1 || { echo "unit: $(1) measurement failed, see $(UNIT_BUILD)/$(1).log"; exit 1; }; \
+fi; \
 grep -E "^[a-z0-9_]+ += [-+0-9.eE]+$$" $(1).log || { echo "unit: $(1) printed no figures"; exit 1; }
 endef
 

@@ -39,7 +39,10 @@ on, and no device of it sees more than the supply: the clock generator drives
 the switch phases between local rails about 0.14 V inside vdd and vss, and the
 gate discharges through a current-limited path. At enable `lahsh_bias` holds
 the clock generator in its calibration state (top plates on vcmx, flip
-switches open) until vcmx is up, so no top plate is pushed below ground.
+switches open) until vcmx is up, so no top plate is pushed below ground. The
+clock generator ends that hold, and the one from `cal`, only at the next
+rising edge of a copy of clk delayed by 9 to 13 ns, so the switch phases never
+change near a clk edge.
 
 At enable the biases start while `lahsh_cal` waits 18 cycles, with `preset`
 charging the CMFB for the first 8. With `cal` high the top-plate switches stay
