@@ -37,7 +37,7 @@ xin_rst rst rst_b vdd vss lahsh_clkgen_inv
 xin_rst2 rst_b rst_t vdd vss lahsh_clkgen_inv
 xin_strobe strobe strobe_b vdd vss lahsh_clkgen_inv
 
-* delayed clock, 9 to 13 ns behind clk
+* delayed clock, 10 to 14 ns behind clk
 xdelay_drive clk delay_drive vdd vss lahsh_clkgen_inv
 xdelay_r delay_drive delay_rc vss sky130_fd_pr__res_high_po_0p69 l=64 $ about 30 kohm
 xdelay_c delay_rc vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ about 0.5 pF, 0.69 RC near 10 ns
@@ -46,7 +46,7 @@ xdelay_out2 delayed delayed_b vdd vss lahsh_clkgen_inv
 
 * calibration request, held until the delayed clock rises
 * The request of cal (cal_start of lahsh_bias, which may fall at any instant) ends the hold only
-* at the next rising edge of the delayed clock, 9 to 13 ns into a track phase, so no phase is cut
+* at the next rising edge of the delayed clock, 10 to 14 ns into a track phase, so no phase is cut
 * short near a clk edge. The master is driven whenever the delayed clock is low, and its keeper
 * works only while it is high. The slave holds while the delayed clock is low, and a leaker clears
 * it once the request has been low for 0.5 us or more, so in DC with clk low every node of the

@@ -114,6 +114,89 @@ Common-mode reference below ground at enable
    it 0.14 mV down. ``vcmx_min_mv`` in ``settle`` is +0.03 mV at ss_cold and
    +0.04 mV at ff_cold, at the enable edge itself.
 
+   The hold first ended at the instant that the sense tripped, with no
+   relation to clk. At the crossing ff_hot_low_supply it ended 0.8 ns after a
+   falling clk edge, phi1s gave a runt pulse and ``switch_stress`` was
+   -24.3 mV (Crossings below). ``lahsh_clkgen`` now takes a request on its
+   ``cal`` input at once but ends it only at the next rising edge of a copy of
+   clk delayed by an RC of about 30 kohm and 0.5 pF, 10 to 14 ns into a track
+   phase. The end passes a master, cleared while the delayed clock is low and
+   held by a clocked keeper while it is high, and a slave, which follows the
+   master while the delayed clock is high. A request that ends within a few ps
+   of that edge can leave the master undecided, and it resolves through its
+   keeper far from either clk edge. The end of a calibration from
+   ``lahsh_cal``, which comes just after a rising clk edge, moves 10 to 14 ns
+   later in the same track phase, and nothing changes while ``cal`` is high.
+   That end cut a runt of its own before: with ``cal`` falling 0.3 ns after a
+   rising clk edge, phi1e fell below half supply from 0.68 to 2.67 ns after
+   the edge, before the track chain rose, and reached 0.12 V. It now stays
+   above 1.63 V (a deck of the clock generator alone at tt, run once on
+   2026-12-25 with the cell before and after the change).
+   The cost is about 11 uA of supply current at tt, most of it the delay
+   capacitor.
+
+   In DC with clk low the master is driven by its clear path and the slave by
+   a leaker, which a node named quiet turns on 0.5 us or more after the
+   request falls (0.6 uA into 1 pF), so the loop benches, with ``cal`` low and
+   clk low, see the release without any stored state. Two attempts were run,
+   each with ``settle`` at ff_hot_low_supply (configuration
+   ``crossings/lahsh.toml``) and the loop benches at tt:
+
+   1. The slave's DC state set by the leakage of an off NMOS, and an unclocked
+      keeper. ``switch_stress`` was +90.13 mV at ff_hot_low_supply, and
+      ``settle`` met its rows at the four corners. The operating point of
+      ``hold_loop`` did not converge (gmin and source stepping failed), and the
+      transient operating point left the slave high, so the flip switches
+      stayed open and the loop gain never crossed unity. ``cmfb_loop`` read
+      87.13 deg against 93.72 deg before. Failed.
+   2. Taken: the quiet leaker and the clocked keeper. ``hold_loop`` and
+      ``cmfb_loop`` print 83.89 deg and 93.72 deg at tt, as before, after a
+      failed dynamic gmin step that true gmin stepping completes.
+      ``switch_stress`` is +90.13 mV at ff_hot_low_supply. The quiet charger
+      is W=0.5 L=20 because W=0.42 L=20 stops ngspice with a fatal model
+      parameter at ss.
+
+   ``signoff sim signoff/lahsh.toml settle`` at the four corners, before
+   (the previous commit) and after the change, with the OTA extracted:
+
+   ================== ============= =============== ==============
+   Corner             settling, ns  switch_stress,  least margin
+                                    mV              after it
+   ================== ============= =============== ==============
+   tt                 14.42, 14.45  68.82, 93.37    at enable
+   ss_cold            17.99, 17.89  92.66, 50.56    first phi1e fall
+   ss_hot             18.11, 18.08  79.76, 79.09    first phi1e fall
+   ff_cold            11.81, 11.76  91.83, 98.21    at enable
+   ================== ============= =============== ==============
+
+   Before the change the least margin at tt (68.82 mV) came from the hold
+   ending in a hold phase at 164.7 ns. After it, the least margin at ss_cold
+   comes from the first fall of phi1e after the hold, at the falling clk edge
+   of 350 ns: xoff of a top-plate switch sees 1.649 V against 1.46 to 1.50 V
+   at later turn-offs. The top-plate switches have been on since the
+   operating point with vcmx near 0 V, and their gates have risen with vcmx,
+   so the gate stands about 0.15 V above its steady level. Before the change
+   the hold ended at the sense trip, with vcmx near 0.64 V, and the same turn-off
+   came earlier and lower. The end of a calibration from ``lahsh_cal`` leaves
+   the top-plate switches after a long on time in the same way, which no
+   bench measures for stress.
+
+   ``benches/unit/startup_release.sp`` steps vcmx through the sense at 15
+   instants of one clk period, four of them within 1 ns after a clk edge, and
+   prints where the hold let go and the shortest phi1s, phi1e and phi2f
+   pulses after it (``make unit_one UNIT_NAME=startup_release``):
+
+   ================================== ======== ==================
+   Figure                             tt       ff_hot_low_supply
+   ================================== ======== ==================
+   hold ends after the rising clk, ns 12.99    10.38
+   releases inside a track phase      15 of 15 15 of 15
+   shortest phi1s pulse, ns           38.01    40.57
+   shortest phi1e pulse, ns           47.73    47.67
+   shortest phi2f pulse, ns           47.09    47.00
+   partial phase pulses               0        0
+   ================================== ======== ==================
+
 Common-mode reference droop at start of switching
    When the clock starts, the bootstrap capacitors of the top-plate switches
    draw charge from ``vcmx`` and pull it down by 23 mV at tt. ``t_ready_us``
@@ -208,16 +291,16 @@ Crossings
    passives (ss_cold_high_supply), ff at 1.7 V and 70 C with low passives
    (ff_hot_low_supply), ss at 1.7 V and -10 C with low passives
    (ss_cold_passives_low) and ff at 1.9 V and -10 C with high passives
-   (ff_cold_passives_high). The run of 2026-12-25 on the design as it stands
-   (the OTA extracted in the sign-off benches, the unit benches on the
-   schematic) took 1344 s with six runs at a time, and every run printed its
-   figures. In the order of the crossings above:
+   (ff_cold_passives_high). The run of 2026-12-25 (the OTA extracted in the
+   sign-off benches, the unit benches on the schematic) took 1344 s with six
+   runs at a time, and every run printed its figures. In the order of the
+   crossings above:
 
    ================== ======== ======== ======== ========
    Figure             ss 1.9 V ff 1.7 V ss low C ff high C
    ================== ======== ======== ======== ========
-   settling, ns       14.99    16.67    15.20    13.87
-   switch_stress, mV  93.4     -24.3    101.3    77.0
+   settling, ns       15.01    16.69    15.13    13.84
+   switch_stress, mV  97.2     90.1     101.4    87.2
    ota_gain, dB       97.3     91.3     91.8     98.1
    hold_loop_pm, deg  84.1     79.2     81.9     84.5
    cmfb_loop_pm, deg  92.7     95.7     90.2     95.2
@@ -226,19 +309,24 @@ Crossings
    non-overlap, ns    2.01     2.21     2.74     1.62
    ================== ======== ======== ======== ========
 
-   Every row is met except ``switch_stress`` at ff_hot_low_supply. There the
-   start-up hold of ``lahsh_bias`` let go 0.8 ns after the clk edge that
-   starts a hold phase, before the track chain had fallen, so phi1s gave a
-   runt pulse of about 0.5 ns (to 1.0 V). The input switch began to turn on
-   and was turned off half-way, and xpgate_top saw 1.724 V between gp and ct
-   at 1.7 V. The release is asynchronous to clk, so any corner can meet it
-   when vcmx trips close to a clk edge; with ``cal`` from ``lahsh_cal``
-   (``th_run``, ``calib``) the hold lasts until the search ends, which is
-   aligned to clk, and the runt cannot occur. A release right at either clk
-   edge races the phase chains, so the fix is to release the hold well
-   inside a track phase, for example through a flip-flop on vcmx_low clocked
-   by the rising clk edge and a delay of about 10 ns behind it. It is open
-   as ``crossing_startup_runt`` in ``signoff/pending``. Other figures worth
+   Every row is met. The settling and switch_stress rows come from
+   ``signoff sim crossings/lahsh.toml settle --corner CROSSING``, run at each
+   crossing on 2026-12-25 after the end of the start-up hold was timed by the
+   delayed clock (Common-mode reference below ground at enable); the other
+   rows are from the ``make crossings`` run, which that change does not
+   touch, and ``hold_loop`` and ``cmfb_loop`` print the same figures at tt
+   before and after it.
+
+   The ``make crossings`` run missed ``switch_stress`` at ff_hot_low_supply,
+   with -24.3 mV (settling 16.67 ns, and 93.4, 101.3 and 77.0 mV at the other
+   crossings). There the start-up hold of ``lahsh_bias`` let go 0.8 ns after
+   the clk edge that starts a hold phase, before the track chain had fallen,
+   so phi1s gave a runt pulse of about 0.5 ns (to 1.0 V). The input switch
+   began to turn on and was turned off half-way, and xpgate_top saw 1.724 V
+   between gp and ct at 1.7 V. The end of the hold was asynchronous to clk,
+   so any corner could meet it when vcmx tripped close to a clk edge. The
+   fix, its two attempts and the unit bench that sweeps the end of the hold
+   across a clk period are in the start-up entry above. Other figures worth
    noting: the reset switch is 8.1 kohm at ss_cold_passives_low (as at
    ss_cold, the size set by review R2), and the top-plate switch, which
    stays on through the 6.8 us of calibration, rises to 61.6 ohm after 8 us

@@ -166,7 +166,12 @@ gives their values and the run that made each.
      - junction forward bias at start-up
      - ``lahsh_bias`` holds the clock generator in its calibration state
        (top plates on vcmx, flip switches open) until vcmx is up.
+       ``lahsh_clkgen`` ends that hold only at the next rising edge of clk
+       delayed by 10 to 14 ns, because a hold that ended just after a falling
+       clk edge cut a runt pulse on phi1s at the crossing ff_hot_low_supply.
      - ``settle`` and ``th_run`` print ``vcmx_min_mv`` at every corner.
+       ``benches/unit/startup_release.sp`` ends the hold across one clk
+       period, and ``settle`` at the crossings gives ``switch_stress``.
    * - S5
      - The non-overlap between the track and hold phases was 1.45 ns on the
        falling side at tt, below the 1.5 ns of the plan.

@@ -41,7 +41,7 @@ gate discharges through a current-limited path. At enable `lahsh_bias` holds
 the clock generator in its calibration state (top plates on vcmx, flip
 switches open) until vcmx is up, so no top plate is pushed below ground. The
 clock generator ends that hold, and the one from `cal`, only at the next
-rising edge of a copy of clk delayed by 9 to 13 ns, so the switch phases never
+rising edge of a copy of clk delayed by 10 to 14 ns, so the switch phases never
 change near a clk edge.
 
 At enable the biases start while `lahsh_cal` waits 18 cycles, with `preset`
@@ -161,6 +161,12 @@ over 16 mismatch seeds), on 2026-12-25:
 | trim DAC step | 0.497 uA |
 | last bias settled after enable | 389 ns |
 | non-overlap, track to hold and hold to track | 2.25 ns, 2.12 ns |
+| end of the start-up hold after the rising clk edge | 13.0 ns |
+
+The last row is printed by `make unit_one CORNER=tt UNIT_NAME=startup_release`,
+run on 2026-12-25 after the other rows, which steps vcmx through its sense at 15
+instants of one clk period. Every run ended the hold inside a track phase, and
+the shortest phi1s pulse after it was 38.0 ns.
 
 Rows that are not met, and parts that are not built, are listed in
 `signoff/pending`.
