@@ -177,25 +177,53 @@ Common-mode reference below ground at enable
    operating point with vcmx near 0 V, and their gates have risen with vcmx,
    so the gate stands about 0.15 V above its steady level. Before the change
    the hold ended at the sense trip, with vcmx near 0.64 V, and the same turn-off
-   came earlier and lower. The end of a calibration from ``lahsh_cal`` leaves
-   the top-plate switches after a long on time in the same way, which no
-   bench measures for stress.
+   came earlier and lower.
+
+   The end of a calibration from ``lahsh_cal`` leaves the top-plate switches
+   after a long on time in the same way, and no sign-off bench records stress
+   there (``th_run`` and ``calib`` save no device voltages). The ``settle``
+   deck with its ``cal`` source replaced by ``pwl(0 {vdd} 1000.3n {vdd}
+   1000.4n 0)``, so that ``cal`` ends 0.3 ns after a rising clk edge as it
+   does from ``lahsh_cal``, was run once at each corner on 2026-12-25 with
+   the cell before and after the change:
+
+   ================= ============== =================================
+   Corner            switch_stress, where the least margin falls
+                     mV, before and
+                     after
+   ================= ============== =================================
+   tt                84.13, 93.37   phi1e runt before, enable after
+   ss_cold           -63.31, 13.21  phi1e runt before, first fall after
+   ss_hot            -129.3, -37.1  phi1e runt before, first fall after
+   ff_cold           not run, 98.21 enable after
+   ff_hot_low_supply not run, 90.13 enable after
+   ================= ============== =================================
+
+   Before the change phi1e fell for about 2 ns after the edge and rose again
+   (the runt above). After it, xoff of a top-plate switch sees up to 1.737 V
+   at ss_hot at the first fall of phi1e, 50 ns after the hold ends, where the
+   top-plate gate stands about 0.23 V above its steady level. The row is
+   open as ``calibration_end_stress`` in ``signoff/pending``.
 
    ``benches/unit/startup_release.sp`` steps vcmx through the sense at 15
-   instants of one clk period, four of them within 1 ns after a clk edge, and
-   prints where the hold let go and the shortest phi1s, phi1e and phi2f
-   pulses after it (``make unit_one UNIT_NAME=startup_release``):
+   instants of one clk period, at least two of them within 1 ns after each
+   clk edge, and prints where the hold ended and the shortest phi1s, phi1e
+   and phi2f pulses after it. The hold ends the given time after a rising clk
+   edge. The bench ran with
+   ``make unit_one CORNER=C UNIT_NAME=startup_release`` on 2026-12-25, and
+   every run ended the hold inside a track phase, with no partial pulse on
+   any of the three phases:
 
-   ================================== ======== ==================
-   Figure                             tt       ff_hot_low_supply
-   ================================== ======== ==================
-   hold ends after the rising clk, ns 12.99    10.38
-   releases inside a track phase      15 of 15 15 of 15
-   shortest phi1s pulse, ns           38.01    40.57
-   shortest phi1e pulse, ns           47.73    47.67
-   shortest phi2f pulse, ns           47.09    47.00
-   partial phase pulses               0        0
-   ================================== ======== ==================
+   ================= =========== ====== ====== ======
+   Corner            hold ends,  phi1s, phi1e, phi2f,
+                     ns          ns     ns     ns
+   ================= =========== ====== ====== ======
+   tt                12.99       38.01  47.73  47.09
+   ss_cold           13.92       37.41  47.13  46.21
+   ss_hot            13.16       38.19  47.04  46.20
+   ff_cold           13.07       37.66  48.25  47.73
+   ff_hot_low_supply 10.38       40.57  47.67  47.00
+   ================= =========== ====== ====== ======
 
 Common-mode reference droop at start of switching
    When the clock starts, the bootstrap capacitors of the top-plate switches

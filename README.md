@@ -110,16 +110,20 @@ OTA's schematic carries no wire loads. Rows that the OTA does not touch have
 one figure. `offset_trimmed` is the worst of 16 mismatch samples at tt, as
 `signoff run` draws them (`signoff sim signoff/lahsh.toml calib --corner tt`).
 The extracted OTA names its devices otherwise, so its mismatch draws are not
-those of the schematic.
+those of the schematic. The `settle` and `th_run` rows were printed again, one
+corner at a time, after the clock generator began to end the start-up hold at
+a delayed clk edge (design notes, Common-mode reference below ground at
+enable). The other rows come from the run before that change. It does not
+touch the gain and loop benches, and `calib` was not run again.
 
 | Row | Limit | Schematic | Extracted | Bench |
 |---|---|---|---|---|
-| hold_typical | at most 0.1 %FS | 0.0171 %FS | 0.0190 %FS | th_run |
-| hold_corners | at most 0.1 %FS | 0.0193 %FS, ss_hot | 0.0197 %FS, ss_hot | th_run |
+| hold_typical | at most 0.1 %FS | 0.0172 %FS | 0.0187 %FS | th_run |
+| hold_corners | at most 0.1 %FS | 0.0192 %FS, ss_hot | 0.0195 %FS, ss_hot | th_run |
 | startup | at most 10 us | 7.15 us, ss_cold and ss_hot | 7.15 us, ss_cold and ss_hot | th_run |
-| supply_current | at most 2.4 mA | 0.750 mA | 0.750 mA | th_run |
+| supply_current | at most 2.4 mA | 0.761 mA | 0.761 mA | th_run |
 | settling | at most 40 ns | 17.8 ns, ss_hot | 18.1 ns, ss_hot | settle |
-| switch_stress | at least 0 mV | 48.7 mV, ss_hot | 68.8 mV, tt | settle |
+| switch_stress | at least 0 mV | 43.3 mV, ss_cold | 50.6 mV, ss_cold | settle |
 | ota_gain | at least 80 dB | 91.6 dB, ss_hot | 91.6 dB, ss_hot | ota_ac |
 | ota_gain_stretch | at least 90 dB | 95.6 dB | 95.6 dB | ota_ac |
 | hold_loop_pm | at least 60 deg | 83.8 deg, ff_cold | 82.9 deg, ff_cold | hold_loop |
