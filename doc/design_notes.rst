@@ -156,8 +156,8 @@ Common-mode reference below ground at enable
       is W=0.5 L=20 because W=0.42 L=20 stops ngspice with a fatal model
       parameter at ss.
 
-   ``signoff sim signoff/lahsh.toml settle`` at the four corners, before
-   (the previous commit) and after the change, with the OTA extracted:
+   ``signoff sim signoff/lahsh.toml settle`` at the four corners, before and
+   after the change, with the OTA extracted:
 
    ================== ============= =============== ==============
    Corner             settling, ns  switch_stress,  least margin
@@ -176,8 +176,8 @@ Common-mode reference below ground at enable
    at later turn-offs. The top-plate switches have been on since the
    operating point with vcmx near 0 V, and their gates have risen with vcmx,
    so the gate stands about 0.15 V above its steady level. Before the change
-   the hold ended at the sense trip, with vcmx near 0.64 V, and the same turn-off
-   came earlier and lower.
+   the hold ended at the sense trip, with vcmx near 0.6 V, and the same
+   turn-off came earlier and lower.
 
    The end of a calibration from ``lahsh_cal`` leaves the top-plate switches
    after a long on time in the same way, and no sign-off bench records stress
@@ -202,14 +202,14 @@ Common-mode reference below ground at enable
    Before the change phi1e fell for about 2 ns after the edge and rose again
    (the runt above). After it, xoff of a top-plate switch sees up to 1.737 V
    at ss_hot at the first fall of phi1e, 50 ns after the hold ends, where the
-   top-plate gate stands about 0.23 V above its steady level. The row is
-   open as ``calibration_end_stress`` in ``signoff/pending``.
+   top-plate gate stands about 0.23 V above its steady level. It is open as
+   ``calibration_end_stress`` in ``signoff/pending``.
 
    ``benches/unit/startup_release.sp`` steps vcmx through the sense at 15
    instants of one clk period, at least two of them within 1 ns after each
    clk edge, and prints where the hold ended and the shortest phi1s, phi1e
-   and phi2f pulses after it. The hold ends the given time after a rising clk
-   edge. The bench ran with
+   and phi2f pulses after it. The first column is the time from the rising
+   clk edge to the end of the hold. The bench ran with
    ``make unit_one CORNER=C UNIT_NAME=startup_release`` on 2026-12-25, and
    every run ended the hold inside a track phase, with no partial pulse on
    any of the three phases:
