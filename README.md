@@ -39,7 +39,10 @@ on, and no device of it sees more than the supply: the clock generator drives
 the switch phases between local rails about 0.14 V inside vdd and vss, and the
 gate discharges through a current-limited path. At enable `lahsh_bias` holds
 the clock generator in its calibration state (top plates on vcmx, flip
-switches open) until vcmx is up, so no top plate is pushed below ground.
+switches open) until vcmx is up, so no top plate is pushed below ground. The
+clock generator ends that hold, and the one from `cal`, only at the next
+rising edge of a copy of clk delayed by 10 to 14 ns, so the switch phases never
+change near a clk edge.
 
 At enable the biases start while `lahsh_cal` waits 18 cycles, with `preset`
 charging the CMFB for the first 8. With `cal` high the top-plate switches stay
@@ -107,16 +110,20 @@ OTA's schematic carries no wire loads. Rows that the OTA does not touch have
 one figure. `offset_trimmed` is the worst of 16 mismatch samples at tt, as
 `signoff run` draws them (`signoff sim signoff/lahsh.toml calib --corner tt`).
 The extracted OTA names its devices otherwise, so its mismatch draws are not
-those of the schematic.
+those of the schematic. The `settle` and `th_run` rows were printed again, one
+corner at a time, after the clock generator began to end the start-up hold at
+a delayed clk edge (design notes, Common-mode reference below ground at
+enable). The other rows come from the run before that change. It does not
+touch the gain and loop benches, and `calib` was not run again.
 
 | Row | Limit | Schematic | Extracted | Bench |
 |---|---|---|---|---|
-| hold_typical | at most 0.1 %FS | 0.0171 %FS | 0.0190 %FS | th_run |
-| hold_corners | at most 0.1 %FS | 0.0193 %FS, ss_hot | 0.0197 %FS, ss_hot | th_run |
+| hold_typical | at most 0.1 %FS | 0.0172 %FS | 0.0187 %FS | th_run |
+| hold_corners | at most 0.1 %FS | 0.0192 %FS, ss_hot | 0.0195 %FS, ss_hot | th_run |
 | startup | at most 10 us | 7.15 us, ss_cold and ss_hot | 7.15 us, ss_cold and ss_hot | th_run |
-| supply_current | at most 2.4 mA | 0.750 mA | 0.750 mA | th_run |
+| supply_current | at most 2.4 mA | 0.761 mA | 0.761 mA | th_run |
 | settling | at most 40 ns | 17.8 ns, ss_hot | 18.1 ns, ss_hot | settle |
-| switch_stress | at least 0 mV | 48.7 mV, ss_hot | 68.8 mV, tt | settle |
+| switch_stress | at least 0 mV | 43.3 mV, ss_cold | 50.6 mV, ss_cold | settle |
 | ota_gain | at least 80 dB | 91.6 dB, ss_hot | 91.6 dB, ss_hot | ota_ac |
 | ota_gain_stretch | at least 90 dB | 95.6 dB | 95.6 dB | ota_ac |
 | hold_loop_pm | at least 60 deg | 83.8 deg, ff_cold | 82.9 deg, ff_cold | hold_loop |
@@ -180,6 +187,12 @@ over 16 mismatch seeds), on 2026-12-25:
 | trim DAC step | 0.497 uA |
 | last bias settled after enable | 389 ns |
 | non-overlap, track to hold and hold to track | 2.25 ns, 2.12 ns |
+| end of the start-up hold after the rising clk edge | 13.0 ns |
+
+The last row is printed by `make unit_one CORNER=tt UNIT_NAME=startup_release`,
+run on 2026-12-25 after the other rows, which steps vcmx through its sense at 15
+instants of one clk period. Every run ended the hold inside a track phase, and
+the shortest phi1s pulse after it was 38.0 ns.
 
 Rows that are not met, and parts that are not built, are listed in
 `signoff/pending`. The [LAHSH datasheet](doc/datasheet.rst) gives the
