@@ -40,7 +40,8 @@ def figures(stage):
                                                              - lahsh_model.input_needed(stage, -0.4)))),
         "slew_v_per_us": lahsh_model.slew_rate(stage) / 1e6,
         # a hold starts from the reset output, so a full-scale level is a step of half the full scale
-        "settle_model_ns": lahsh_model.settling_time(stage, lahsh_model.FULL_SCALE / 2, 1e-3 * lahsh_model.FULL_SCALE) * 1e9,
+        "settle_model_ns": lahsh_model.settling_time(stage, lahsh_model.FULL_SCALE / 2,
+                                                     1e-3 * lahsh_model.FULL_SCALE) * 1e9,
         "injection_gain_mv_per_v": (stage.injection[-1] - stage.injection[0])
                                    / (stage.injection_level[-1] - stage.injection_level[0]) * 1e3,
     })

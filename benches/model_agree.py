@@ -24,11 +24,13 @@ def transistor_errors(folder):
     threshold = wave["vdd"][0] / 2
     pairs = th_run.held_samples(time, wave["clk"], wave["vind"], wave["voutd"], threshold, FIRST_SAMPLE)
     if len(pairs) != len(LEVELS):
-        raise transient.MeasureError(f"{len(pairs)} held samples after {FIRST_SAMPLE * 1e6:.1f} us, expected {len(LEVELS)}")
+        raise transient.MeasureError(f"{len(pairs)} held samples after {FIRST_SAMPLE * 1e6:.1f} us,"
+                                     f" expected {len(LEVELS)}")
     found = []
     for (start, level, output), expected in zip(pairs, LEVELS):
         if abs(level - expected) > LEVEL_TOLERANCE:
-            raise transient.MeasureError(f"sample at {start * 1e9:.1f} ns holds {level:+.4f} V, expected {expected:+.4f} V")
+            raise transient.MeasureError(f"sample at {start * 1e9:.1f} ns holds {level:+.4f} V,"
+                                         f" expected {expected:+.4f} V")
         found.append((level, output - level))
     return found
 

@@ -7,7 +7,7 @@ DATASHEET_SAMPLED := calib
 DATASHEET_SWEPT := bootstrap_ron
 DATASHEET_UNIT := clkgen_phases bias_startup trimdac_step latch_decision bootstrap_restore bootstrap_stress latch_offset
 
-.PHONY: datasheet datasheet_runs datasheet_plots
+.PHONY: datasheet datasheet_runs datasheet_plots plots
 
 # every run behind the figures, two simulations at a time; about 75 minutes
 datasheet_runs: rtl layout
@@ -30,6 +30,9 @@ datasheet_runs: rtl layout
 # the committed figures in doc/, from the runs
 datasheet_plots:
 	python3 benches/post/datasheet.py $(DATASHEET_RUNS) doc
+
+# every committed plot: the layout's and the datasheet's
+plots: datasheet_plots
 
 datasheet: datasheet_runs
 	$(MAKE) -s --no-print-directory datasheet_plots

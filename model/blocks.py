@@ -59,7 +59,8 @@ class Runner:
         text = (folder / "run.log").read_text()
         errors = [line for line in text.splitlines() if re.search(r"\berror\b", line, re.I)]
         if result.returncode != 0 or errors:
-            raise BlockError(f"{name}: ngspice failed ({errors[0] if errors else result.returncode}), see {folder}/run.log")
+            reason = errors[0] if errors else f"exit {result.returncode}"
+            raise BlockError(f"{name}: ngspice failed ({reason}), see {folder}/run.log")
         return folder
 
 

@@ -85,7 +85,8 @@ def input_needed(stage, output):
     output = numpy.asarray(output, dtype=float)
     low, high = stage.transfer_output[0], stage.transfer_output[-1]
     if numpy.any(output < low) or numpy.any(output > high):
-        raise ModelError(f"output {output.min():.3f} to {output.max():.3f} V beyond the transfer's {low:.3f} to {high:.3f} V")
+        raise ModelError(f"output {output.min():.3f} to {output.max():.3f} V lies beyond the transfer's"
+                         f" {low:.3f} to {high:.3f} V")
     return numpy.interp(output, stage.transfer_output, stage.transfer_input)
 
 
@@ -154,7 +155,8 @@ def settling_window(stage):
     """Time from the flip switches' closing to the next stage's reading of the held output."""
     window = stage.hold_phase - SAMPLE_BEFORE_EDGE - stage.flip_delay
     if window <= 0:
-        raise ModelError(f"the flip switches close {stage.flip_delay * 1e9:.2f} ns into a {stage.hold_phase * 1e9:.2f} ns hold")
+        raise ModelError(f"the flip switches close {stage.flip_delay * 1e9:.2f} ns into a"
+                         f" {stage.hold_phase * 1e9:.2f} ns hold")
     return window
 
 

@@ -211,7 +211,9 @@ installs the Python packages in `requirements.txt`. Both commands below run it.
 | `make test` | tests of the measurement scripts, of the unit bench measurements and of the calibration logic |
 | `make sim CORNER=ss_cold` | the same at another sign-off corner |
 | `make unit CORNER=tt` | unit benches of the switches, clocks, CMFB, latch and trim DAC |
-| `make layout` | the OTA's GDS; `make plots` redraws `doc/lahsh_ota_layout.png` from it |
+| `make layout` | the OTA's GDS |
+| `make plots` | redraws every committed plot: the layout's from the GDS, and the datasheet's from the runs of `make datasheet_runs` |
+| `signoff sim signoff/lahsh.toml model --corner tt` | the error and noise model at one corner: its block simulations, then the SNDR and the terms behind it |
 | `make datasheet` | the runs behind the datasheet into `build/datasheet` (about 75 minutes, two simulations at a time), then its figures in `doc/`; `make datasheet_plots` redraws the figures from those runs |
 | `make crossings` | every loop bench, `ota_ac`, `settle` and unit bench at the four crossings of the supply, temperature, process and passive ranges, outside CI, with a table of every figure; it fails on a failed run or a missed row |
 | `.ci/run` | setup, build, tests, `signoff run` on each configuration, and the open items |
