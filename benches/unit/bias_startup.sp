@@ -29,10 +29,17 @@ rtrim1 0 trim1 1k
 rtrim0 0 trim0 1k
 xtrim trim5 trim4 trim3 trim2 trim1 trim0 trim_bias trimp trimn vdd vss lahsh_trimdac
 
-* common-mode fixture standing for the CMFB: (output CM - 0.9 V) x 10 onto cmfb_ref, 10 ns
-ecm cmfb_drive 0 vol='v(cmfb_ref) + 10*((v(outp)+v(outn))/2 - 0.9)'
-rcm cmfb_drive cmfb 10k
-ccm cmfb 0 1p
+* CMFB in its preset state, as through the first cycles after enable: outputs
+* on vcm, control node on cmfb_ref
+vvcm vcm_source 0 0.9
+rvcm vcm_source vcm 50
+vphase_high phase_high 0 {vdd}
+rphi1 phase_high phi1 1k
+rphi1_b 0 phi1_b 1k
+rphi2 0 phi2 1k
+rphi2_b phase_high phi2_b 1k
+rpreset phase_high preset 1k
+xcmfb outp outn vcm cmfb_ref cmfb phi1 phi1_b phi2 phi2_b preset vdd vss lahsh_cmfb
 
 * measurement
 .include measure/bias_startup.meas
