@@ -10,19 +10,13 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 from post import calib, settle, stress, th_run, transient, waves  # noqa: E402
+from records import write  # noqa: E402
 
 VDD = 1.8
 PERIOD = 100e-9
 STEP = 0.1e-9
 
 
-def write(path, time, columns):
-    """Write columns as ngspice wrdata does with wr_singlescale and wr_vecnames."""
-    names = list(columns)
-    lines = [" ".join(["time"] + names)]
-    for k, instant in enumerate(time):
-        lines.append(" ".join(f"{value:.9e}" for value in [instant] + [columns[name][k] for name in names]))
-    path.write_text("\n".join(lines) + "\n")
 
 
 def grid(stop):
