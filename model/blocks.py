@@ -152,6 +152,9 @@ def track(runner, top_share, low):
     for path in folder.glob("track_level_*"):
         level = float(path.name[len("track_level_"):])
         frequency, values = waves.read(path, ["sampled_d"], complex_values=True)
+        if not 0.9 < abs(values["sampled_d"][0]) < 1.1:
+            raise BlockError(f"track: at level {level:+.2f} V the switches pass {abs(values['sampled_d'][0]):.3g}"
+                             " of the input; the track phase is not set up")
         # the sampled charge is minus the bottom plates', so its phase is half a turn from the input's
         phase = cmath.phase(-values["sampled_d"][0])
         found.append((level, -phase / (2 * math.pi * frequency[0])))

@@ -408,3 +408,12 @@ def test_stage_fields_cover_collect():
     source = (ROOT / "model" / "blocks.py").read_text()
     missing = [name for name in fields if f'"{name}"' not in source]
     assert not missing
+
+
+def test_track_with_switches_open_fails(tmp_path):
+    print("blocks: a track level whose switches pass nothing fails")
+    files = {f"track_level_{level}": complex_file("sampled_d", [(4.9e6, -1.0), (5e6, -1.0)])
+             for level in (-0.2, -0.1, 0, 0.1)}
+    files["track_level_0.2"] = complex_file("sampled_d", [(4.9e6, -1e-6), (5e6, -1e-6)])
+    with pytest.raises(blocks.BlockError):
+        blocks.track(Files(tmp_path, {"track": files}), 0.09, 1e3)

@@ -63,6 +63,10 @@ rboost_sample_n boost_sample_n_dc xth.xsample_n.ct 1e9
 rboost_top_p boost_top_p_dc xth.xtop_p.ct 1e9
 rboost_top_n boost_top_n_dc xth.xtop_n.ct 1e9
 
+* The clock generator's start-up release is a flip-flop that keeps its state
+* while clk is high, so the operating point is steered to the released state.
+.nodeset v(xth.xclock.hold_master)=0 v(xth.xclock.hold_extend)=0
+
 * sampled charge over Cs, differential
 esampled sampled 0 vol='v(xth.top_p) - v(xth.bottom_p) - v(xth.top_n) + v(xth.bottom_n) + {top_share}*(v(xth.top_p) - v(xth.top_n))'
 
