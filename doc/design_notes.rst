@@ -494,6 +494,16 @@ Charge read after the input switches open
    switches are open and before the input switches open; 0.2 ns earlier it
    differs by less than 7 uV.
 
+Track deck in the calibration state
+   The ``track`` deck holds clk high, and the clock generator's start-up
+   release is a flip-flop that keeps its state while clk is high, so each
+   operating point of the level sweep chose a state of its own. At some
+   levels it chose the calibration state, the input switches stayed open and
+   the sampled charge followed the input by 1e-6: the delay read -42 ns, and
+   the model then asked the OTA for 0.82 V. The deck now steers the
+   operating point to the released state with a ``.nodeset``, and a level
+   whose switches pass less than 0.9 of the input fails the block.
+
 Noise records in ngspice
    A ``.save`` line leaves ``.noise`` without its spectra, and the noise
    plots share one counter with the AC plots, so a noise run after 13 AC runs
