@@ -500,9 +500,11 @@ Track deck in the calibration state
    operating point of the level sweep chose a state of its own. At some
    levels it chose the calibration state, the input switches stayed open and
    the sampled charge followed the input by 1e-6: the delay read -42 ns, and
-   the model then asked the OTA for 0.82 V. The deck now steers the
-   operating point to the released state with a ``.nodeset``, and a level
-   whose switches pass less than 0.9 of the input fails the block.
+   the model then asked the OTA for 0.82 V. A ``.nodeset`` on the master
+   and slave did not hold at ss_hot, where gmin stepping took over. The deck
+   now holds the master at ground through 1 kohm, against a keeper that then
+   carries no current (0.3 uV on the node), and a level whose switches pass
+   less than 0.9 of the input fails the block.
 
 Noise records in ngspice
    A ``.save`` line leaves ``.noise`` without its spectra, and the noise

@@ -64,8 +64,10 @@ rboost_top_p boost_top_p_dc xth.xtop_p.ct 1e9
 rboost_top_n boost_top_n_dc xth.xtop_n.ct 1e9
 
 * The clock generator's start-up release is a flip-flop that keeps its state
-* while clk is high, so the operating point is steered to the released state.
-.nodeset v(xth.xclock.hold_master)=0 v(xth.xclock.hold_extend)=0
+* while clk is high, so a nodeset alone left some operating points in the
+* calibration state. 1 kohm holds its master in the released state against the
+* weak keeper; the node is digital and carries no signal.
+rsteer xth.xclock.hold_master 0 1k
 
 * sampled charge over Cs, differential
 esampled sampled 0 vol='v(xth.top_p) - v(xth.bottom_p) - v(xth.top_n) + v(xth.bottom_n) + {top_share}*(v(xth.top_p) - v(xth.top_n))'
