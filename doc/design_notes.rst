@@ -202,8 +202,136 @@ Common-mode reference below ground at enable
    Before the change phi1e fell for about 2 ns after the edge and rose again
    (the runt above). After it, xoff of a top-plate switch sees up to 1.737 V
    at ss_hot at the first fall of phi1e, 50 ns after the hold ends, where the
-   top-plate gate stands about 0.23 V above its steady level. It is open as
-   ``calibration_end_stress`` in ``signoff/pending``.
+   top-plate gate stands about 0.23 V above its steady level.
+
+   ``benches/cal_end.sp`` (bench ``cal_end`` in ``signoff/lahsh.toml``, its
+   figure from ``benches/post/stress.py``) now records it. It is the
+   ``settle`` deck with the controls that ``lahsh_cal`` gives: ``cal`` high
+   from enable until 0.3 ns after the rising clk edge of 6800 ns, ``rst`` and
+   ``strobe`` as in the search, the trim at mid-code, then five cycles of
+   full-scale levels and no stretched hold (7.3 us, 5 to 6 CPU minutes). Its
+   ``stress_margin_mv`` is on no row of the specification, because
+   ``switch_stress`` reads ``settle``.
+
+   A copy of that deck which also saved g, ct and cb of xtop_p was run once at
+   ss_hot on 2026-12-25 with the cell as it stood:
+
+   ============ ======= ====== ====== ====================
+   Time, ns     vcmx, V g, V   cb, V  boost (ct - cb), V
+   ============ ======= ====== ====== ====================
+   0, en low    0.000   1.600  0.000  1.600
+   300          1.044   2.594  1.044  1.551
+   1000         1.176   2.720  1.176  1.544
+   6800         1.176   2.714  1.176  1.537
+   6849         1.073   2.615  1.073  1.542
+   6949         1.113   2.366  1.113  1.253
+   ============ ======= ====== ====== ====================
+
+   The long on time does not raise the gate. The boost is set before enable.
+   While en is low, vcmx is at 0 V and the top-plate switches are on, and with
+   their input at 0 V the gate sits below vdd. Then xcharge (gate at g) and
+   xoff (gate at vdd, its source at the high phase level) both conduct into
+   the boost capacitor until g reaches about the high phase level, 1.60 V
+   above the input, where an off phase leaves 1.25 V (ct charged to vdd with
+   cb at the low phase level, then shared with the gate load). The capacitor
+   then holds its charge: it loses 63 mV over the 6.8 us, and g rises with
+   vcmx to vcmx + 1.54 V. At the first fall of phi1e after the calibration,
+   discharge falls to vdd less the 0.91 V that xoff needs for the limited
+   current, and xoff sees 1.731 V (g at 2.517 V, discharge at 0.784 V) at
+   1.7 V. Every turn-off after it starts from the steady boost. In ``settle``
+   the first turn-off comes at 350 ns, and its margin there is the one in
+   the table above.
+
+   The cell now has a cascode in its discharge path (attempt 2 below).
+   ``cal_end`` at each corner, run on 2026-12-25 with the cell before the
+   change and with attempts 1 and 2. The ss_hot figure before is from the
+   copy with the saved nodes, which is the same deck:
+
+   ======= ====== ========= ========= ==================================
+   Corner  Before Attempt 1 Attempt 2 Least margin, before and after
+           mV     mV        mV
+   ======= ====== ========= ========= ==================================
+   tt      93.37  93.37     93.37     at enable, both
+   ss_cold 13.3   92.69     92.67     first phi1e fall, then at enable
+   ss_hot  -30.78 89.8      89.8      first phi1e fall, then at enable
+   ff_cold 98.21  98.21     98.21     at enable, both
+   ======= ====== ========= ========= ==================================
+
+   With attempt 2 the least margin of any device of a top-plate switch from
+   5 ns before to 40 ns after the first fall of phi1e is 130.4 mV at ss_hot,
+   144.2 mV at ss_cold, 149.7 mV at tt and 157.2 mV at ff_cold. The boost
+   that the power-up leaves is not removed, and the first turn-off still
+   starts from it.
+
+   Attempts on the cell (``cells/lahsh_bootstrap.spice``), each run with
+   ``cal_end`` and ``settle`` at the four corners (``signoff sim``, OTA
+   extracted) and ``make unit_one`` at tt:
+
+   1. A cascode in the discharge path. xcascode (W=12, nf=3, as wide as
+      xoff) sits between g and xoff with its gate on ct. ct equals g while
+      the switch is on and stays at vdd or above while it is off, so
+      xcascode holds middle below ct - Vth while g falls and takes part of
+      the drop that xoff saw alone. ``cal_end`` was met (table above), and
+      ``settle`` gave 14.78, 18.18, 18.35 and 11.87 ns and 93.37, 92.67,
+      89.8 and 98.21 mV at tt, ss_cold, ss_hot and ff_cold (16.94 ns and
+      90.13 mV at ff_hot_low_supply, ``crossings/lahsh.toml``). Its load on
+      ct took the boost from 0.729 to 0.718 vdd and the input switch
+      resistance from 32.0 to 35.0 ohm to 32.6 to 36.2 ohm at tt
+      (``bootstrap_ron``, ``bootstrap_stress``). Failed on the resistance.
+   2. Taken: xcascode at W=6, nf=2, and the boost capacitor from 12 um to
+      12.3 um square (0.29 to 0.30 pF). Sizing runs of ``bootstrap_ron`` at
+      tt gave 32.2 to 35.5 ohm for W=6 with the old capacitor, 32.0 to
+      35.1 ohm with 12.2 um, and 32.1 to 35.5 ohm for W=12 with 12.35 um.
+      The figures of the cell as taken are in the next table.
+
+   The other candidates were weighed and not run. A path that keeps the
+   boost capacitor from charging while on must stop xoff as well as
+   xcharge, since either charges it while the input is near 0 V. A refresh
+   of the top-plate switches after vcmx is up needs a new signal from
+   ``lahsh_bias`` into the clock generator and a change to the calibration
+   state.
+
+   ``settle`` (``signoff sim``, OTA extracted) and the unit benches at tt
+   (``make unit_one``, schematic), before and after attempt 2, run on
+   2026-12-25. The settle figures before are those of the table in this
+   entry:
+
+   ======== ============== ===================
+   Corner   settling, ns   switch_stress, mV
+            before, after  before, after
+   ======== ============== ===================
+   tt       14.45, 14.60   93.37, 93.37
+   ss_cold  17.89, 18.16   50.56, 92.67
+   ss_hot   18.08, 18.26   79.09, 65.59
+   ff_cold  11.76, 11.83   98.21, 98.21
+   ======== ============== ===================
+
+   ================================================ ============ ============
+   Unit figure at tt                                Before       After
+   ================================================ ============ ============
+   input switch Ron, 0.65 to 1.15 V, ohm            32.0 to 35.0 31.8 to 34.9
+   boost of the input switch, vdd                   0.729        0.730
+   boost of the top-plate switch, vdd               0.728        0.729
+   boost of the flip switch, vdd                    0.729        0.730
+   top-plate switch off before the input gate falls 0.625 ns     0.635 ns
+   stress margin (``bootstrap_stress``), mV         145.2        145.3
+   top-plate restore time constant, ns              0.148        0.148
+   ================================================ ============ ============
+
+   ``bootstrap_ron`` at ss_hot gives 44.2 to 50.3 ohm after the change
+   (44.4 to 50.1 ohm before, Input switch resistance at ss_hot below).
+
+   At ss_hot the least margin of ``settle`` fell from 79.09 to 65.59 mV. It
+   is on xpgate_top of xtop_p (gate at g, source at ct) at the turn-on 4 ns
+   after the rising clk edge of 500 ns, just after preset ends. From 700 ns
+   to the end of that run the top-plate switches keep 112.3 mV or more, and
+   with attempt 1 they kept 135.5 mV or more from 400 ns to the end. The
+   two changes of attempt 2
+   were also run one at a time, as diagnostics of ``settle`` at ss_hot:
+   W=6 with the old capacitor gives 88.94 mV and W=12 with the 12.3 um
+   capacitor gives 89.8 mV. The drop comes from the two together at that
+   one edge, and its cause has not been found. The worst over the four
+   corners rises from 50.56 to 65.59 mV.
 
    ``benches/unit/startup_release.sp`` steps vcmx through the sense at 15
    instants of one clk period, at least two of them within 1 ns after each

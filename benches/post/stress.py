@@ -9,6 +9,8 @@ if __package__ in (None, ""):
 else:
     from . import transient, waves
 
+CELL = pathlib.Path(__file__).resolve().parents[2] / "cells" / "lahsh_bootstrap.spice"
+
 
 def devices(names):
     """Device names that have both a [vgs] and a [vds] column, as ngspice names saved device voltages."""
@@ -69,7 +71,7 @@ def measure(folder, cell=None, subcircuit="lahsh_bootstrap"):
 
 def main(argv):
     folder = argv[1] if len(argv) > 1 else "."
-    return waves.report("stress", lambda: measure(folder), (transient.MeasureError,))
+    return waves.report("stress", lambda: measure(folder, cell=CELL), (transient.MeasureError,))
 
 
 if __name__ == "__main__":

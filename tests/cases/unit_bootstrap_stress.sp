@@ -65,6 +65,7 @@ xin 0 0 0 0 probe_n fall={sample_xin_fall}
 xground 0 0 0 0 probe_n
 xpgate_keep 0 0 0 0 probe_n mid={sample_xpgate_keep_mid}
 xoff 0 0 0 0 probe_n
+xcascode 0 0 0 0 probe_n
 xcharge 0 0 0 0 probe_p fall={sample_xcharge_fall}
 xtop 0 0 0 0 probe_p
 xpgate_down 0 0 0 0 probe_p
@@ -83,6 +84,7 @@ xin 0 0 0 0 probe_n
 xground 0 0 0 0 probe_n rise={top_xground_rise}
 xpgate_keep 0 0 0 0 probe_n
 xoff 0 0 0 0 probe_n
+xcascode 0 0 0 0 probe_n
 xcharge 0 0 0 0 probe_p
 xtop 0 0 0 0 probe_p
 xpgate_down 0 0 0 0 probe_p fall={top_xpgate_down_fall}
@@ -101,6 +103,7 @@ xin 0 0 0 0 probe_n
 xground 0 0 0 0 probe_n
 xpgate_keep 0 0 0 0 probe_n
 xoff 0 0 0 0 probe_n fall={flip_xoff_fall} rise={flip_xoff_rise}
+xcascode 0 0 0 0 probe_n
 xcharge 0 0 0 0 probe_p gate={flip_xcharge_gate} mid={flip_xcharge_mid}
 xtop 0 0 0 0 probe_p
 xpgate_down 0 0 0 0 probe_p

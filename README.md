@@ -37,7 +37,10 @@ their own booster. A switched-capacitor CMFB sets the output common mode to vcm.
 Each bootstrapped switch lifts its gate about 0.73 vdd above its input while
 on, and no device of it sees more than the supply: the clock generator drives
 the switch phases between local rails about 0.14 V inside vdd and vss, and the
-gate discharges through a current-limited path. At enable `lahsh_bias` holds
+gate discharges through a cascoded, current-limited path. The cascode matters
+at the first turn-off after power-up. The top-plate switches are on from
+before enable, with vcmx at 0 V, and their boost capacitors charge to the high
+phase level (about 0.94 vdd) instead of 0.73 vdd. At enable `lahsh_bias` holds
 the clock generator in its calibration state (top plates on vcmx, flip
 switches open) until vcmx is up, so no top plate is pushed below ground. The
 clock generator ends that hold, and the one from `cal`, only at the next
@@ -114,7 +117,11 @@ those of the schematic. The `settle` and `th_run` rows were printed again, one
 corner at a time, after the clock generator began to end the start-up hold at
 a delayed clk edge (design notes, Common-mode reference below ground at
 enable). The other rows come from the run before that change. It does not
-touch the gain and loop benches, and `calib` was not run again.
+touch the gain and loop benches, and `calib` was not run again. The extracted
+`settle` rows were printed once more, one corner at a time, after the
+discharge path of the bootstrapped switch was cascoded (design notes, the
+same entry). Their schematic column, and every other row, was not run with
+that change.
 
 | Row | Limit | Schematic | Extracted | Bench |
 |---|---|---|---|---|
@@ -122,8 +129,8 @@ touch the gain and loop benches, and `calib` was not run again.
 | hold_corners | at most 0.1 %FS | 0.0192 %FS, ss_hot | 0.0195 %FS, ss_hot | th_run |
 | startup | at most 10 us | 7.15 us, ss_cold and ss_hot | 7.15 us, ss_cold and ss_hot | th_run |
 | supply_current | at most 2.4 mA | 0.761 mA | 0.761 mA | th_run |
-| settling | at most 40 ns | 17.8 ns, ss_hot | 18.1 ns, ss_hot | settle |
-| switch_stress | at least 0 mV | 43.3 mV, ss_cold | 50.6 mV, ss_cold | settle |
+| settling | at most 40 ns | 17.8 ns, ss_hot | 18.3 ns, ss_hot | settle |
+| switch_stress | at least 0 mV | 43.3 mV, ss_cold | 65.6 mV, ss_hot | settle |
 | ota_gain | at least 80 dB | 91.6 dB, ss_hot | 91.6 dB, ss_hot | ota_ac |
 | ota_gain_stretch | at least 90 dB | 95.6 dB | 95.6 dB | ota_ac |
 | hold_loop_pm | at least 60 deg | 83.8 deg, ff_cold | 82.9 deg, ff_cold | hold_loop |
@@ -179,10 +186,10 @@ over 16 mismatch seeds), on 2026-12-25:
 
 | Figure | Value |
 |---|---|
-| input switch Ron, 0.65 to 1.15 V | 32.0 to 35.0 ohm |
-| input switch boost | 0.729 vdd |
+| input switch Ron, 0.65 to 1.15 V | 31.8 to 34.9 ohm |
+| input switch boost | 0.730 vdd |
 | top-plate restore time constant | 0.148 ns |
-| top-plate switch off before the input switch starts to open | 0.625 ns |
+| top-plate switch off before the input switch starts to open | 0.635 ns |
 | latch offset, sigma and worst of 16 | 6.85 mV, 13.2 mV |
 | trim DAC step | 0.497 uA |
 | last bias settled after enable | 389 ns |
@@ -192,7 +199,22 @@ over 16 mismatch seeds), on 2026-12-25:
 The last row is printed by `make unit_one CORNER=tt UNIT_NAME=startup_release`,
 run on 2026-12-25 after the other rows, which steps vcmx through its sense at 15
 instants of one clk period. Every run ended the hold inside a track phase, and
-the shortest phi1s pulse after it was 38.0 ns.
+the shortest phi1s pulse after it was 38.0 ns. The first three rows of switch
+figures come from `make unit_one CORNER=tt` of `bootstrap_ron`,
+`bootstrap_stress` and `bootstrap_restore` after the discharge path was
+cascoded.
+
+The bench `cal_end` drives `cal`, `rst` and `strobe` as `lahsh_cal` does for a
+whole search, ends `cal` 0.3 ns after a rising clk edge and then tracks five
+full-scale levels, so it records the first turn-off of the top-plate switches
+after power-up. Its `stress_margin_mv` is on no row of the specification. It
+printed these figures on 2026-12-25 (`signoff sim signoff/lahsh.toml cal_end
+--corner C`, OTA extracted), and the least margin falls at enable at every
+corner:
+
+| Corner | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| stress_margin_mv | 93.37 | 92.67 | 89.8 | 98.21 |
 
 Rows that are not met, and parts that are not built, are listed in
 `signoff/pending`. The [LAHSH datasheet](doc/datasheet.rst) gives the
