@@ -14,10 +14,10 @@ xs in g out vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=33.1
 xin in g cb vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ cb follows in within 1 ns
 
 * boost capacitor, MIM bottom plate on the driven node cb
-xcap ct cb sky130_fd_pr__cap_mim_m3_1 w=12.3 l=12.3 $ 0.30 pF, about 3x the gate load of xs, xin and xcascode (0.1 pF); a boost of 0.73 vdd keeps xoff within the supply at ss_cold
+xcap ct cb sky130_fd_pr__cap_mim_m3_1 w=12.7 l=12.7 $ 0.32 pF, about 3x the gate load of xs, xin and xcascode (0.1 pF); a boost of 0.73 vdd keeps xoff within the supply at ss_cold
 
 * recharge to vdd while off
-xcharge vdd g ct ct sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ restores 0.30 pF within 5 ns
+xcharge vdd g ct ct sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ restores 0.32 pF within 5 ns
 xground cb phi_b phi vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ cb to the low phase within 15 ns; weak, so that it draws little from in while xin is still on
 
 * capacitor top to switch gate while on
@@ -38,7 +38,7 @@ xpgate_up gp phi phi_b vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 * starts) charges its boost capacitor to the high phase level through xcharge and xoff, so at
 * its first turn-off g can stand 0.3 V above its steady level. xcascode, gated by ct, keeps
 * middle below ct - Vth and shares that drop with xoff.
-xcascode g ct middle vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ half of xoff; at the width of xoff its load on ct lowered the boost to 0.72 vdd
+xcascode g ct middle vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ as wide as xoff, so xlimit still sets the discharge current
 xoff middle vdd discharge vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ wide, so its Vth sets discharge
 xlimit discharge phi vss sky130_fd_pr__res_high_po_0p69 l=3 $ about 1.9 kohm
 

@@ -387,10 +387,9 @@ Block figures
 
 These come from the unit benches, which simulate each block from its
 schematic, run on 2026-12-25 at tt with ``make unit_one`` (``bootstrap_ron``
-at the four corners too). The three switch rows were run again at tt, and
-``bootstrap_ron`` at ss_hot, after the gate discharge path of the switch was
-cascoded. The switch curve below and ``bootstrap_ron`` at ss_cold and ff_cold
-were not run again.
+at the four corners too). The three switch rows were run again at tt after
+the gate discharge path of the switch was cascoded. The switch curve below
+and ``bootstrap_ron`` at the other corners were not run again.
 
 .. list-table::
    :header-rows: 1
@@ -400,13 +399,13 @@ were not run again.
      - Value
      - Bench
    * - Input switch on-resistance, 0.65 to 1.15 V
-     - 31.8 to 34.9 ohm (44.2 to 50.3 ohm at ss_hot)
+     - 31.7 to 34.8 ohm (44.4 to 50.1 ohm at ss_hot, before the change)
      - ``bootstrap_ron``
    * - Gate boost of the input, top-plate and flip switches
-     - 0.730, 0.729 and 0.730 vdd
+     - 0.734, 0.732 and 0.734 vdd
      - ``bootstrap_stress``
    * - Top-plate switch below threshold before the input switch gate falls
-     - 0.635 ns
+     - 0.630 ns
      - ``bootstrap_stress``
    * - Top-plate restore time constant after a 125 mV kick
      - 0.148 ns

@@ -242,24 +242,24 @@ Common-mode reference below ground at enable
    the first turn-off comes at 350 ns, and its margin there is the one in
    the table above.
 
-   The cell now has a cascode in its discharge path (attempt 2 below).
+   The cell now has a cascode in its discharge path (attempt 3 below).
    ``cal_end`` at each corner, run on 2026-12-25 with the cell before the
-   change and with attempts 1 and 2. The ss_hot figure before is from the
+   change and with each attempt. The ss_hot figure before is from the
    copy with the saved nodes, which is the same deck:
 
-   ======= ====== ========= ========= ==================================
-   Corner  Before Attempt 1 Attempt 2 Least margin, before and after
-           mV     mV        mV
-   ======= ====== ========= ========= ==================================
-   tt      93.37  93.37     93.37     at enable, both
-   ss_cold 13.3   92.69     92.67     first phi1e fall, then at enable
-   ss_hot  -30.78 89.8      89.8      first phi1e fall, then at enable
-   ff_cold 98.21  98.21     98.21     at enable, both
-   ======= ====== ========= ========= ==================================
+   ======= ====== ========= ========= ========= ========================
+   Corner  Before Attempt 1 Attempt 2 Attempt 3 Least margin, before and
+           mV     mV        mV        mV        after
+   ======= ====== ========= ========= ========= ========================
+   tt      93.37  93.37     93.37     93.37     at enable, both
+   ss_cold 13.3   92.69     92.67     92.69     first phi1e fall, enable
+   ss_hot  -30.78 89.8      89.8      89.8      first phi1e fall, enable
+   ff_cold 98.21  98.21     98.21     98.21     at enable, both
+   ======= ====== ========= ========= ========= ========================
 
-   With attempt 2 the least margin of any device of a top-plate switch from
-   5 ns before to 40 ns after the first fall of phi1e is 130.4 mV at ss_hot,
-   144.2 mV at ss_cold, 149.7 mV at tt and 157.2 mV at ff_cold. The boost
+   With attempt 3 the least margin of any device of a top-plate switch from
+   5 ns before to 40 ns after the first fall of phi1e is 136.8 mV at ss_hot,
+   145.1 mV at ss_cold, 150.2 mV at tt and 157.4 mV at ff_cold. The boost
    that the power-up leaves is not removed, and the first turn-off still
    starts from it.
 
@@ -278,11 +278,19 @@ Common-mode reference below ground at enable
       ct took the boost from 0.729 to 0.718 vdd and the input switch
       resistance from 32.0 to 35.0 ohm to 32.6 to 36.2 ohm at tt
       (``bootstrap_ron``, ``bootstrap_stress``). Failed on the resistance.
-   2. Taken: xcascode at W=6, nf=2, and the boost capacitor from 12 um to
-      12.3 um square (0.29 to 0.30 pF). Sizing runs of ``bootstrap_ron`` at
-      tt gave 32.2 to 35.5 ohm for W=6 with the old capacitor, 32.0 to
-      35.1 ohm with 12.2 um, and 32.1 to 35.5 ohm for W=12 with 12.35 um.
-      The figures of the cell as taken are in the next table.
+   2. xcascode at W=6, nf=2, and the boost capacitor from 12 um to 12.3 um
+      square (0.29 to 0.30 pF). Sizing runs of ``bootstrap_ron`` at tt gave
+      32.2 to 35.5 ohm for W=6 with the old capacitor, 32.0 to 35.1 ohm with
+      12.2 um, and 32.1 to 35.5 ohm for W=12 with 12.35 um. The cell gave
+      31.8 to 34.9 ohm and a boost of 0.730 vdd, ``cal_end`` was met, and
+      ``settle`` gave 14.60, 18.16, 18.26 and 11.83 ns and 93.37, 92.67,
+      65.59 and 98.21 mV at tt, ss_cold, ss_hot and ff_cold. Failed on the
+      ss_hot stress, which fell from 79.09 mV (see below).
+   3. Taken: xcascode back at W=12, nf=3, and the boost capacitor at
+      12.7 um square (0.32 pF). A sizing run with 12.6 um gave 31.8 to
+      35.02 ohm at tt and 89.8 mV in ``settle`` at ss_hot. The boost is now
+      0.734 vdd against 0.729 before, and the unit stress margin is
+      unchanged. The figures of the cell as taken are in the next tables.
 
    The other candidates were weighed and not run. A path that keeps the
    boost capacitor from charging while on must stop xoff as well as
@@ -292,7 +300,7 @@ Common-mode reference below ground at enable
    state.
 
    ``settle`` (``signoff sim``, OTA extracted) and the unit benches at tt
-   (``make unit_one``, schematic), before and after attempt 2, run on
+   (``make unit_one``, schematic), before and after attempt 3, run on
    2026-12-25. The settle figures before are those of the table in this
    entry:
 
@@ -300,38 +308,37 @@ Common-mode reference below ground at enable
    Corner   settling, ns   switch_stress, mV
             before, after  before, after
    ======== ============== ===================
-   tt       14.45, 14.60   93.37, 93.37
-   ss_cold  17.89, 18.16   50.56, 92.67
-   ss_hot   18.08, 18.26   79.09, 65.59
-   ff_cold  11.76, 11.83   98.21, 98.21
+   tt       14.45, 14.70   93.37, 93.37
+   ss_cold  17.89, 18.23   50.56, 92.67
+   ss_hot   18.08, 18.33   79.09, 89.8
+   ff_cold  11.76, 11.88   98.21, 98.21
    ======== ============== ===================
 
    ================================================ ============ ============
    Unit figure at tt                                Before       After
    ================================================ ============ ============
-   input switch Ron, 0.65 to 1.15 V, ohm            32.0 to 35.0 31.8 to 34.9
-   boost of the input switch, vdd                   0.729        0.730
-   boost of the top-plate switch, vdd               0.728        0.729
-   boost of the flip switch, vdd                    0.729        0.730
-   top-plate switch off before the input gate falls 0.625 ns     0.635 ns
+   input switch Ron, 0.65 to 1.15 V, ohm            32.0 to 35.0 31.7 to 34.8
+   boost of the input switch, vdd                   0.729        0.734
+   boost of the top-plate switch, vdd               0.728        0.732
+   boost of the flip switch, vdd                    0.729        0.734
+   top-plate switch off before the input gate falls 0.625 ns     0.630 ns
    stress margin (``bootstrap_stress``), mV         145.2        145.3
    top-plate restore time constant, ns              0.148        0.148
    ================================================ ============ ============
 
-   ``bootstrap_ron`` at ss_hot gives 44.2 to 50.3 ohm after the change
-   (44.4 to 50.1 ohm before, Input switch resistance at ss_hot below).
+   ``bootstrap_ron`` at ss_hot was not run with attempt 3 (44.4 to 50.1 ohm
+   before, 44.2 to 50.3 ohm with attempt 2).
 
-   At ss_hot the least margin of ``settle`` fell from 79.09 to 65.59 mV. It
-   is on xpgate_top of xtop_p (gate at g, source at ct) at the turn-on 4 ns
-   after the rising clk edge of 500 ns, just after preset ends. From 700 ns
-   to the end of that run the top-plate switches keep 112.3 mV or more, and
-   with attempt 1 they kept 135.5 mV or more from 400 ns to the end. The
-   two changes of attempt 2
-   were also run one at a time, as diagnostics of ``settle`` at ss_hot:
-   W=6 with the old capacitor gives 88.94 mV and W=12 with the 12.3 um
-   capacitor gives 89.8 mV. The drop comes from the two together at that
-   one edge, and its cause has not been found. The worst over the four
-   corners rises from 50.56 to 65.59 mV.
+   With attempt 2 the least margin of ``settle`` at ss_hot fell from 79.09
+   to 65.59 mV. It is on xpgate_top of xtop_p (gate at g, source at ct) at
+   the turn-on 4 ns after the rising clk edge of 500 ns, just after preset
+   ends. From 700 ns to the end of that run the top-plate switches keep
+   112.3 mV or more, and with attempt 1 they kept 135.5 mV or more from
+   400 ns to the end. The two changes of attempt 2 were also run one at a
+   time, as diagnostics of ``settle`` at ss_hot: W=6 with the old capacitor
+   gives 88.94 mV and W=12 with the 12.3 um capacitor gives 89.8 mV. The drop comes from the two together at that
+   one edge, and its cause has not been found. Attempt 3 keeps the cascode
+   of attempt 1, which did not show it.
 
    ``benches/unit/startup_release.sp`` steps vcmx through the sense at 15
    instants of one clk period, at least two of them within 1 ns after each

@@ -130,7 +130,7 @@ that change.
 | startup | at most 10 us | 7.15 us, ss_cold and ss_hot | 7.15 us, ss_cold and ss_hot | th_run |
 | supply_current | at most 2.4 mA | 0.761 mA | 0.761 mA | th_run |
 | settling | at most 40 ns | 17.8 ns, ss_hot | 18.3 ns, ss_hot | settle |
-| switch_stress | at least 0 mV | 43.3 mV, ss_cold | 65.6 mV, ss_hot | settle |
+| switch_stress | at least 0 mV | 43.3 mV, ss_cold | 89.8 mV, ss_hot | settle |
 | ota_gain | at least 80 dB | 91.6 dB, ss_hot | 91.6 dB, ss_hot | ota_ac |
 | ota_gain_stretch | at least 90 dB | 95.6 dB | 95.6 dB | ota_ac |
 | hold_loop_pm | at least 60 deg | 83.8 deg, ff_cold | 82.9 deg, ff_cold | hold_loop |
@@ -186,10 +186,10 @@ over 16 mismatch seeds), on 2026-12-25:
 
 | Figure | Value |
 |---|---|
-| input switch Ron, 0.65 to 1.15 V | 31.8 to 34.9 ohm |
-| input switch boost | 0.730 vdd |
+| input switch Ron, 0.65 to 1.15 V | 31.7 to 34.8 ohm |
+| input switch boost | 0.734 vdd |
 | top-plate restore time constant | 0.148 ns |
-| top-plate switch off before the input switch starts to open | 0.635 ns |
+| top-plate switch off before the input switch starts to open | 0.630 ns |
 | latch offset, sigma and worst of 16 | 6.85 mV, 13.2 mV |
 | trim DAC step | 0.497 uA |
 | last bias settled after enable | 389 ns |
@@ -214,7 +214,7 @@ corner:
 
 | Corner | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| stress_margin_mv | 93.37 | 92.67 | 89.8 | 98.21 |
+| stress_margin_mv | 93.37 | 92.69 | 89.8 | 98.21 |
 
 Rows that are not met, and parts that are not built, are listed in
 `signoff/pending`. The [LAHSH datasheet](doc/datasheet.rst) gives the
