@@ -127,7 +127,9 @@ settling time below includes that delay. Sample the output at the end of
 the hold phase, just before the rising clk edge.
 
 At enable, ``lahsh_bias`` holds the clock generator in its calibration state
-until vcmx is up, and ``lahsh_cal`` runs the sequence below. Every count is a
+until vcmx is up, and ``lahsh_cal`` runs the sequence below. The hold, from
+either, starts at once and ends only at the rising edge of a delayed copy of
+clk, 10 to 14 ns into a track phase, so no switch phase is cut short. Every count is a
 parameter of ``lahsh_cal``, given here at its default.
 
 .. list-table::
@@ -178,43 +180,48 @@ corner where the worst figure falls. The limits are the specification's.
      - Limit
      - Bench
    * - Settling to 0.1% of a 1 V differential step
-     - 14.4 ns
-     - 18.1 ns, ss_hot
+     - 14.7 ns
+     - 18.3 ns, ss_hot
      - at most 40 ns
      - ``settle``
    * - Switch stress margin (supply less the largest device voltage)
-     - 68.8 mV
-     - 68.8 mV, tt
+     - 93.4 mV
+     - 89.8 mV, ss_hot
      - at least 0 mV
      - ``settle``
+   * - Switch stress margin through a 6.8 us calibration and its end
+     - 93.4 mV
+     - 89.8 mV, ss_hot
+     - at least 0 mV (project row)
+     - ``cal_end``
    * - Top-plate residual at the end of track
      - 0.011 mV
      - 0.019 mV, ss_hot
      -
      - ``settle``
    * - Held-sample error after calibration
-     - 0.0190 %FS
-     - 0.0197 %FS, ss_hot
+     - 0.0212 %FS
+     - 0.0226 %FS, ss_hot
      - at most 0.1 %FS
      - ``th_run``
    * - Start-up, enable to every bias settled and done
      - 7.05 us
-     - 7.15 us, ss_cold and ss_hot
+     - 7.15 us, ss_hot
      - at most 10 us
      - ``th_run``
    * - Supply current at 10 MS/s
-     - 0.750 mA
-     - 0.780 mA, ff_cold
+     - 0.762 mA
+     - 0.794 mA, ff_cold
      - at most 2.4 mA at tt
      - ``th_run``
    * - OTA DC gain at the output common mode
      - 95.6 dB
-     - 91.6 dB, ss_hot
+     - 91.5 dB, ss_hot
      - at least 80 dB (90 dB at tt, stretch)
      - ``ota_ac``
-   * - OTA unity-gain frequency, 1.35 pF a side
-     - 118 MHz
-     - 94 MHz, ss_hot
+   * - OTA unity-gain frequency, 1.35 pF a side and the CMFB
+     - 96 MHz
+     - 77 MHz, ss_hot
      -
      - ``ota_ac``
    * - Hold loop phase margin
@@ -239,7 +246,7 @@ corner where the worst figure falls. The limits are the specification's.
      - ``booster_loop``
    * - P booster loop phase margin
      - 66.0 deg
-     - 62.6 deg, ff_cold
+     - 62.7 deg, ff_cold
      - at least 60 deg
      - ``booster_loop``
    * - SNDR, full-scale 4.890 MHz input (model)
@@ -253,7 +260,7 @@ corner where the worst figure falls. The limits are the specification's.
      -
      - ``model``
    * - Settled hold error, model against transistors
-     - 0.00082 %FS
+     - 0.00042 %FS
      -
      - at most 0.05 %FS at tt
      - ``model_agree``
@@ -317,7 +324,8 @@ track phase held for ever, and the output noise of the hold phase held for
 ever, with the share of the benches' 1e9 ohm DC stand-ins taken out. The
 model bench draws that noise with seed 1 onto 4096 samples of a full-scale
 sine of 2003 periods (4.890 MHz at 10 MS/s) and takes the spectrum with no
-window. Figures from ``signoff sim signoff/lahsh.toml model`` on 2026-12-25:
+window. Figures from ``signoff sim signoff/lahsh.toml model`` on 2026-12-25
+(the runs of ``make datasheet_runs``):
 
 .. list-table::
    :header-rows: 1
@@ -329,15 +337,15 @@ window. Figures from ``signoff sim signoff/lahsh.toml model`` on 2026-12-25:
      - ss_hot
      - ff_cold
    * - SNDR
-     - 62.80 dB
-     - 63.58 dB
+     - 62.81 dB
+     - 63.59 dB
      - 62.64 dB
      - 62.89 dB
    * - SFDR, HD3
-     - 87.5, -98.0 dB
-     - 88.3, -97.7 dB
-     - 87.4, -90.6 dB
-     - 87.6, -95.6 dB
+     - 87.5, -98.4 dB
+     - 88.3, -98.5 dB
+     - 87.4, -91.2 dB
+     - 87.6, -95.8 dB
    * - Sampled noise, kT/C of both sides beside it
      - 89.4 (91.0) uV
      - 78.6 (80.4) uV
@@ -354,26 +362,26 @@ window. Figures from ``signoff sim signoff/lahsh.toml model`` on 2026-12-25:
      - 0.929, 84 V/us
      - 0.912, 115 V/us
    * - Settling of a full-scale hold, model (``settle`` on transistors)
-     - 14.2 (14.4) ns
-     - 14.7 (18.0) ns
-     - 17.2 (18.1) ns
-     - 11.7 (11.8) ns
+     - 14.2 (14.7) ns
+     - 14.7 (18.2) ns
+     - 17.2 (18.3) ns
+     - 11.7 (11.9) ns
 
 The hold-phase noise is most of the total; a sixth of its power lies below
 10 MHz, where the OTA's flicker noise is held like an offset that moves from
 sample to sample. The distortion stays below -90 dBc at every corner: the
 sampling delay changes by 0.3 ps over the input range, and the OTA's gain
 hardly falls at full swing (95.2 dB at +-0.4 V, tt). The settling model
-leaves out the booster and CMFB recovery, so at ss_cold it is 3.3 ns short of
+leaves out the booster and CMFB recovery, so at ss_cold it is 3.5 ns short of
 the transistors; the hold window of about 45 ns leaves more than 25 ns
 beyond either.
 
 At tt, ``model_agree`` holds six levels of both signs (+-0.5 V and +-0.25 V)
 on the whole track-and-hold, trim at mid-code and no search, and runs the
-model on the same levels. The transistors hold +0.5 V with -0.182 mV and
--0.5 V with +0.140 mV, the model with -0.186 mV and +0.147 mV; the worst
-difference is 0.00082 %FS. Most of that hold error is the charge that the
-top-plate switches leave, which follows the sampled level (0.31 mV/V); the
+model on the same levels. The transistors hold +0.5 V with -0.200 mV and
+-0.5 V with +0.164 mV, the model with -0.202 mV and +0.165 mV; the worst
+difference is 0.00042 %FS. Most of that hold error is the charge that the
+top-plate switches leave, which follows the sampled level (0.35 mV/V); the
 OTA's finite gain adds less than 0.01 mV.
 
 .. figure:: datasheet_spectrum.png
@@ -387,9 +395,8 @@ Block figures
 
 These come from the unit benches, which simulate each block from its
 schematic, run on 2026-12-25 at tt with ``make unit_one`` (``bootstrap_ron``
-at the four corners too). The three switch rows were run again at tt after
-the gate discharge path of the switch was cascoded. The switch curve below
-and ``bootstrap_ron`` at the other corners were not run again.
+at the four corners too), into ``build/datasheet/unit`` on the design as
+committed.
 
 .. list-table::
    :header-rows: 1
@@ -399,7 +406,7 @@ and ``bootstrap_ron`` at the other corners were not run again.
      - Value
      - Bench
    * - Input switch on-resistance, 0.65 to 1.15 V
-     - 31.7 to 34.8 ohm (44.4 to 50.1 ohm at ss_hot, before the change)
+     - 31.7 to 34.8 ohm (44.1 to 50.3 ohm at ss_hot)
      - ``bootstrap_ron``
    * - Gate boost of the input, top-plate and flip switches
      - 0.734, 0.732 and 0.734 vdd
@@ -410,8 +417,8 @@ and ``bootstrap_ron`` at the other corners were not run again.
    * - Top-plate restore time constant after a 125 mV kick
      - 0.148 ns
      - ``bootstrap_restore``
-   * - Flip switches closed after the falling clk edge
-     - 3.45 ns
+   * - Flip switches closed after the falling clk edge (phi2f)
+     - 3.36 ns
      - ``clkgen_phases``
    * - Non-overlap, track to hold and hold to track
      - 2.25 ns and 2.12 ns
@@ -420,7 +427,7 @@ and ``bootstrap_ron`` at the other corners were not run again.
      - 389 ns
      - ``bias_startup``
    * - Bias, OTA and trim DAC supply current with en low
-     - 2.2 nA
+     - 2.7 nA
      - ``bias_startup``
    * - Trim DAC step, and its differential range
      - 0.497 uA, -15.9 to +15.4 uA
@@ -513,15 +520,6 @@ Offset at other corners
    ``INTEGRATE`` parameter of ``lahsh_cal``. The shorter track phase, which
    must restore the top plates and track a full-scale step in 25 ns, is not
    checked.
-
-Start-up hold released at a clk edge
-   With cal held low at enable (as in ``settle``, not with ``lahsh_cal``),
-   the start-up hold of ``lahsh_bias`` lets go asynchronously to clk. At ff,
-   1.7 V, 70 C with low passives it let go just after a falling clk edge, the
-   input switch phase gave a runt pulse, and the switch stress margin was
-   -24.3 mV (``make crossings``, run on 2026-12-25). With ``lahsh_cal``
-   driving cal, the hold lasts until the search ends, which is aligned to
-   clk, so the runt cannot occur. The release is open.
 
 Blocks not drawn
    Only the OTA is drawn. The switches, hold stage, CMFB, bias, trim DAC,

@@ -611,7 +611,8 @@ Hold error at tt
    top-plate charge is conserved from then on to within 3 uV. The ``sampler``
    block gives this charge at five levels, and the model takes it off the
    sampled level. With it the model's hold errors lie within 0.008 mV of the
-   transistors' at every level (``error_diff_pct`` 0.00082 %FS).
+   transistors' at every level (``error_diff_pct`` 0.00082 %FS, before the
+   switch's discharge was cascoded; 0.00042 %FS after it).
 
 Track delay with one side driven
    The first ``track`` deck drove only the p input and read a delay of 3.06 ns

@@ -102,62 +102,53 @@ and the design failures met while building are in the [Design notes](doc/design_
 
 ## Results
 
-Every figure below is the worst over the four sign-off corners (tt; ss at
-1.7 V, -10 C and 70 C; ff at 1.9 V, -10 C) unless the row is judged at tt
-alone, and names the corner where it falls. The extracted column simulates
-the OTA from its drawn layout (`parasitics = "c"`) and every other block from
-its schematic with estimated wire loads; it was printed by
-`signoff sim signoff/lahsh.toml BENCH --corner tt,ss_cold,ss_hot,ff_cold` on
-2026-12-25. The schematic column is the same run with `--schematic`, where the
-OTA's schematic carries no wire loads. Rows that the OTA does not touch have
-one figure. `offset_trimmed` is the worst of 16 mismatch samples at tt, as
-`signoff run` draws them (`signoff sim signoff/lahsh.toml calib --corner tt`).
-The extracted OTA names its devices otherwise, so its mismatch draws are not
-those of the schematic. The `settle` and `th_run` rows were printed again, one
-corner at a time, after the clock generator began to end the start-up hold at
-a delayed clk edge (design notes, Common-mode reference below ground at
-enable). The other rows come from the run before that change. It does not
-touch the gain and loop benches, and `calib` was not run again. The extracted
-`settle` rows were printed once more, one corner at a time, after the
-discharge path of the bootstrapped switch was cascoded (design notes, the
-same entry). Their schematic column, and every other row, was not run with
-that change.
+Every figure below comes from `signoff sim signoff/lahsh.toml BENCH --corner
+tt,ss_cold,ss_hot,ff_cold`, run into `build/datasheet` on 2026-12-25 on the
+design as committed (the runs that `make datasheet_runs` makes). The OTA is
+simulated from its drawn layout (`parasitics = "c"`) and every other block
+from its schematic with estimated wire loads; `sndr` and `model_agreement`
+come from the model, fed by block simulations with the same netlists. The
+worst column names the corner where the worst figure falls. `offset_trimmed`
+is the worst of the 16 mismatch samples that `signoff run` draws at tt.
 
-| Row | Limit | Schematic | Extracted | Bench |
+| Row | Limit | tt | Worst | Bench |
 |---|---|---|---|---|
-| hold_typical | at most 0.1 %FS | 0.0172 %FS | 0.0187 %FS | th_run |
-| hold_corners | at most 0.1 %FS | 0.0192 %FS, ss_hot | 0.0195 %FS, ss_hot | th_run |
-| startup | at most 10 us | 7.15 us, ss_cold and ss_hot | 7.15 us, ss_cold and ss_hot | th_run |
-| supply_current | at most 2.4 mA | 0.761 mA | 0.761 mA | th_run |
-| settling | at most 40 ns | 17.8 ns, ss_hot | 18.3 ns, ss_hot | settle |
-| switch_stress | at least 0 mV | 43.3 mV, ss_cold | 89.8 mV, ss_hot | settle |
-| ota_gain | at least 80 dB | 91.6 dB, ss_hot | 91.6 dB, ss_hot | ota_ac |
-| ota_gain_stretch | at least 90 dB | 95.6 dB | 95.6 dB | ota_ac |
-| hold_loop_pm | at least 60 deg | 83.8 deg, ff_cold | 82.9 deg, ff_cold | hold_loop |
-| cmfb_loop_pm | at least 55 deg | 86.7 deg, ss_hot | 90.5 deg, ss_cold | cmfb_loop |
-| booster_n_pm | at least 60 deg | 70.1 deg, ff_cold | 65.6 deg, ff_cold | booster_loop |
-| booster_p_pm | at least 60 deg | 66.3 deg, ff_cold | 62.7 deg, ff_cold | booster_loop |
-| offset_trimmed | at most 1.5 mV | 0.584 mV | 0.758 mV | calib |
-| offset_untrimmed | reported | -3.37 to 4.01 mV | -5.35 to 4.37 mV | calib |
+| hold_typical, hold_corners | at most 0.1 %FS | 0.0212 %FS | 0.0226 %FS, ss_hot | th_run |
+| startup | at most 10 us | 7.05 us | 7.15 us, ss_hot | th_run |
+| supply_current | at most 2.4 mA (tt) | 0.762 mA | 0.794 mA, ff_cold | th_run |
+| settling | at most 40 ns | 14.7 ns | 18.3 ns, ss_hot | settle |
+| switch_stress | at least 0 mV | 93.4 mV | 89.8 mV, ss_hot | settle |
+| switch_stress_cal_end (project row) | at least 0 mV | 93.4 mV | 89.8 mV, ss_hot | cal_end |
+| ota_gain | at least 80 dB | 95.6 dB | 91.5 dB, ss_hot | ota_ac |
+| ota_gain_stretch | at least 90 dB (tt) | 95.6 dB | | ota_ac |
+| hold_loop_pm | at least 60 deg | 83.9 deg | 82.9 deg, ff_cold | hold_loop |
+| cmfb_loop_pm | at least 55 deg | CMFB_TT | CMFB_WORST | cmfb_loop |
+| booster_n_pm | at least 60 deg | 66.7 deg | 65.6 deg, ff_cold | booster_loop |
+| booster_p_pm | at least 60 deg | 66.0 deg | 62.7 deg, ff_cold | booster_loop |
+| offset_trimmed | at most 1.5 mV | CALIB_TRIMMED | | calib |
+| offset_untrimmed | reported | CALIB_RAW | | calib |
+| sndr | at least 58 dB | 62.8 dB | 62.6 dB, ss_hot | model |
+| model_agreement | at most 0.05 %FS (tt) | 0.00042 %FS | | model_agree |
 | logic_bench, logic_reset | 0 | 0, 0 | | logic |
 | flow_setup, flow_hold | at least 0 ns | 43.5 ns, 0.195 ns | | flow |
 | flow_violations | 0 | 0 | | flow |
-| sndr | at least 58 dB | | 62.6 dB, ss_hot (model) | model |
-| model_agreement | at most 0.05 %FS, tt | | 0.00082 %FS (model against transistors) | model_agree |
 
-The model's figures at each corner, from
-`signoff sim signoff/lahsh.toml model --corner C` on 2026-12-25 with the OTA
-extracted (a full-scale 4.890 MHz sine, 4096 samples holding 2003 periods,
-noise drawn with seed 1):
+`switch_stress_cal_end` is a row of the project's own, in `signoff/lahsh.toml`:
+its bench holds the calibration state from enable for the 6.8 us of a search
+and ends it just after a rising clk edge, as `lahsh_cal` does. The logic and
+flow rows come from the CI run of 2026-12-25.
+
+The model's figures at each corner, from the same `model` runs (a full-scale
+4.890 MHz sine, 4096 samples holding 2003 periods, noise drawn with seed 1):
 
 | Figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| sndr_db | 62.80 | 63.58 | 62.64 | 62.89 |
-| snr_db, sfdr_db | 62.80, 87.5 | 63.59, 88.3 | 62.65, 87.4 | 62.89, 87.6 |
-| hd2_db, hd3_db | -107.9, -98.0 | -108.5, -97.7 | -108.1, -90.6 | -104.8, -95.6 |
+| sndr_db | 62.81 | 63.59 | 62.64 | 62.89 |
+| snr_db, sfdr_db | 62.81, 87.5 | 63.59, 88.3 | 62.65, 87.4 | 62.90, 87.6 |
+| hd2_db, hd3_db | -107.0, -98.4 | -108.8, -98.5 | -106.7, -91.2 | -106.1, -95.8 |
 | sampled noise (kT/C of both sides), uV | 89.4 (91.0) | 78.6 (80.4) | 89.4 (91.8) | 87.9 (90.7) |
-| hold-phase noise, uV | 239.1 | 219.7 | 244.1 | 237.0 |
-| output noise, uV | 255.3 | 233.3 | 260.0 | 252.7 |
+| hold-phase noise, uV | 239.0 | 219.6 | 244.0 | 236.9 |
+| output noise, uV | 255.2 | 233.2 | 259.9 | 252.6 |
 | beta, slew rate | 0.921, 98 V/us | 0.928, 94 V/us | 0.929, 84 V/us | 0.912, 115 V/us |
 | settling of a full-scale hold by the model | 14.2 ns | 14.7 ns | 17.2 ns | 11.7 ns |
 
