@@ -265,12 +265,12 @@ corner where the worst figure falls. The limits are the specification's.
      - at most 0.05 %FS at tt
      - ``model_agree``
    * - OTA offset after calibration, worst of 16 mismatch samples
-     - 0.758 mV
+     - 0.607 mV
      -
      - at most 1.5 mV
      - ``calib``
    * - OTA offset at mid-code, same samples
-     - -5.35 to 4.37 mV
+     - -7.61 to 4.59 mV
      -
      - reported
      - ``calib``

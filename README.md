@@ -122,11 +122,11 @@ is the worst of the 16 mismatch samples that `signoff run` draws at tt.
 | ota_gain | at least 80 dB | 95.6 dB | 91.5 dB, ss_hot | ota_ac |
 | ota_gain_stretch | at least 90 dB (tt) | 95.6 dB | | ota_ac |
 | hold_loop_pm | at least 60 deg | 83.9 deg | 82.9 deg, ff_cold | hold_loop |
-| cmfb_loop_pm | at least 55 deg | CMFB_TT | CMFB_WORST | cmfb_loop |
+| cmfb_loop_pm | at least 55 deg | 93.7 deg | 90.5 deg, ss_cold | cmfb_loop |
 | booster_n_pm | at least 60 deg | 66.7 deg | 65.6 deg, ff_cold | booster_loop |
 | booster_p_pm | at least 60 deg | 66.0 deg | 62.7 deg, ff_cold | booster_loop |
-| offset_trimmed | at most 1.5 mV | CALIB_TRIMMED | | calib |
-| offset_untrimmed | reported | CALIB_RAW | | calib |
+| offset_trimmed | at most 1.5 mV | 0.607 mV | | calib |
+| offset_untrimmed | reported | -7.61 to 4.59 mV | | calib |
 | sndr | at least 58 dB | 62.8 dB | 62.6 dB, ss_hot | model |
 | model_agreement | at most 0.05 %FS (tt) | 0.00042 %FS | | model_agree |
 | logic_bench, logic_reset | 0 | 0, 0 | | logic |
@@ -170,7 +170,7 @@ capacitors on each net in the netlist that
 | fold_p, fold_n | 51.3 fF, 51.7 fF |
 | N cascode gates, P cascode gates | 13.4 fF, 18.5 fF each |
 | trimp, trimn | 23.7 fF, 26.6 fF |
-| ota_gain, extracted | 91.6 dB at ss_hot, 95.6 dB at tt |
+| ota_gain, extracted | 91.5 dB at ss_hot, 95.6 dB at tt (`ota_ac`, with the CMFB cell) |
 
 Block figures at tt, from `make unit CORNER=tt` on the schematic (latch offset
 over 16 mismatch seeds), on 2026-12-25:
