@@ -50,8 +50,8 @@ class Stage:
         for name in ("transconductance", "slewing_current", "crossover_hz", "hold_phase", "temperature"):
             if not getattr(self, name) > 0:
                 raise ModelError(f"{name} must be positive, not {getattr(self, name)}")
-        if not 0 < self.phase_margin_deg < 90:
-            raise ModelError(f"phase margin {self.phase_margin_deg} deg lies outside the two-pole model's range")
+        if not 0 < self.phase_margin_deg < 180:
+            raise ModelError(f"phase margin {self.phase_margin_deg} deg lies outside 0 to 180 deg")
         for output, inputs in (("transfer_output", "transfer_input"), ("delay_level", "delay"),
                                ("injection_level", "injection")):
             scale, values = getattr(self, output), getattr(self, inputs)
@@ -137,8 +137,13 @@ def static_output(stage, sampled):
 
 def loop_poles(stage):
     """Two-pole hold loop T(s) = wu / (s (1 + s/p2)) through the crossover wc and the margin PM:
-    p2 = wc tan(PM), wu = wc sqrt(1 + (wc/p2)^2)."""
+    p2 = wc tan(PM), wu = wc sqrt(1 + (wc/p2)^2).
+
+    A margin of 89 deg or more, which a loop with a zero below its crossover can show, is taken as
+    one pole at the crossover (p2 a thousand times above it)."""
     crossover = 2 * math.pi * stage.crossover_hz
+    if stage.phase_margin_deg >= 89.0:
+        return crossover, 1e3 * crossover
     second = crossover * math.tan(math.radians(stage.phase_margin_deg))
     unity = crossover * math.sqrt(1 + (crossover / second) ** 2)
     return unity, second

@@ -166,7 +166,7 @@ def test_spectrum_refuses_bad_records():
     {"top_capacitance": 0.5e-12},
     {"transfer_output": [1.0, -1.0]},
     {"injection": [0.0]},
-    {"phase_margin_deg": 95.0},
+    {"phase_margin_deg": 185.0},
     {"slewing_current": 0.0},
 ])
 def test_garbled_stage_fails(change):
@@ -417,3 +417,13 @@ def test_track_with_switches_open_fails(tmp_path):
     files["track_level_0.2"] = complex_file("sampled_d", [(4.9e6, -1e-6), (5e6, -1e-6)])
     with pytest.raises(blocks.BlockError):
         blocks.track(Files(tmp_path, {"track": files}), 0.09, 1e3)
+
+
+def test_margin_above_ninety_is_one_pole():
+    print("model: a 103 deg margin settles as one pole at the crossover")
+    stage = ideal(crossover_hz=100e6, phase_margin_deg=103.0)
+    unity, second = model.loop_poles(stage)
+    assert unity == pytest.approx(2 * math.pi * 100e6)
+    assert second == pytest.approx(1e3 * unity)
+    small = 1e-3
+    assert model.settling_error(stage, small, 3 / unity) == pytest.approx(small * math.exp(-3), rel=1e-2)
