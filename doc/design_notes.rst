@@ -654,7 +654,14 @@ Planted model fault
    replica W=12 for W=1.2. The hand estimate in the patch gives an SNDR of
    about 20 to 30 dB; the model at tt on the patched copy gives 19.6 dB (slew
    rate 7.7 V/us, settling 114 ns, HD3 -19.7 dBc, OTA gain 52 dB), against
-   58 dB.
+   58 dB. In the CI run of 2026-12-25 the patched copy's hold loop showed a
+   margin of 103 deg at ss_cold and 92 deg at ss_hot, where the weakened
+   boosters leave a zero below the crossover, and the model, which then
+   took only margins below 90 deg, stopped with an error, so the fault check
+   failed for want of a figure. A margin of 89 deg or more is now taken as
+   one pole at the crossover. The model run again on that CI run's own block
+   outputs gives 19.7, 9.7, 15.0 and 28.9 dB at tt, ss_cold, ss_hot and
+   ff_cold for the patched copy, and the design's figures unchanged.
 
 Calibration logic
 -------------------
