@@ -9,6 +9,7 @@ sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "benches"))
 import blocks  # noqa: E402
 import lahsh_model  # noqa: E402
+from model import RATE, SAMPLES  # noqa: E402
 from post import th_run, transient, waves  # noqa: E402
 
 DECK = ROOT / "benches" / "model_agree.sp"
@@ -49,7 +50,7 @@ def main():
     print("model_agree: transistor hold of the whole track-and-hold", file=sys.stderr)
     measured = transistor_errors(runner.run("transistors", DECK))
     print("model_agree: the model's blocks at the same corner", file=sys.stderr)
-    stage = blocks.collect(runner, temperature, 10e6 / 4096)
+    stage = blocks.collect(runner, temperature, RATE / SAMPLES)
     levels = [level for level, _ in measured]
     modelled = list(lahsh_model.hold_error(stage, levels))
     for (level, error), model_error in zip(measured, modelled):

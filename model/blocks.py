@@ -11,9 +11,9 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 from post import loopgain, transient, waves  # noqa: E402
+import lahsh_model  # noqa: E402
 
 DECKS = ROOT / "benches" / "model"
-FULL_SCALE = 1.0
 # every block that the model's decks instantiate
 CELLS = ["lahsh_ota", "lahsh_bias", "lahsh_clkgen", "lahsh_bootstrap", "lahsh_hold", "lahsh_cmfb",
          "lahsh_trimdac", "lahsh_latch"]
@@ -230,9 +230,6 @@ def clock(runner):
 
 def collect(runner, temperature, lowest_hz):
     """Every block at the runner's corner, as the model's Stage; lowest_hz is where noise integration starts."""
-    sys.path.insert(0, str(ROOT / "model"))
-    import lahsh_model  # noqa: E402
-
     figures = capacitances(runner)
     top_share = (figures["top_capacitance"] - figures["sampling_capacitance"]) / figures["sampling_capacitance"]
     figures.update(ota_transfer(runner))

@@ -169,6 +169,13 @@ def test_switch_point_missing_fails(tmp_path):
     assert datasheet.main(["datasheet", str(tmp_path), str(out), "--only", "switch"]) == 1
 
 
+def draw(root, name):
+    """Draw one figure from the runs under root; the exit code and the output folder"""
+    out = root / "out"
+    out.mkdir()
+    return datasheet.main(["datasheet", str(root), str(out), "--only", name]), out
+
+
 def settle_runs(root):
     import test_transient
     for corner in datasheet.CORNERS:
@@ -180,18 +187,16 @@ def settle_runs(root):
 def test_settling_figure_drawn(tmp_path):
     print("two stretched holds at each corner, 3 ns and 5 ns time constants")
     settle_runs(tmp_path)
-    out = tmp_path / "out"
-    out.mkdir()
-    assert datasheet.main(["datasheet", str(tmp_path), str(out), "--only", "settling"]) == 0
+    code, out = draw(tmp_path, "settling")
+    assert code == 0
     assert (out / "datasheet_settling.png").is_file()
 
 
 def test_settling_without_its_record_fails(tmp_path):
     settle_runs(tmp_path)
     (tmp_path / "settle" / "spec" / "settle" / "ss_cold" / "settle.txt").unlink()
-    out = tmp_path / "out"
-    out.mkdir()
-    assert datasheet.main(["datasheet", str(tmp_path), str(out), "--only", "settling"]) == 1
+    code, _ = draw(tmp_path, "settling")
+    assert code == 1
 
 
 def test_limits_come_from_the_locked_file():
@@ -226,9 +231,8 @@ def test_spectrum_read_back(tmp_path):
 def test_spectrum_figure_drawn(tmp_path):
     print("datasheet: the spectrum figure is drawn")
     model_runs(tmp_path)
-    out = tmp_path / "out"
-    out.mkdir()
-    assert datasheet.main(["datasheet", str(tmp_path), str(out), "--only", "spectrum"]) == 0
+    code, out = draw(tmp_path, "spectrum")
+    assert code == 0
     assert (out / "datasheet_spectrum.png").stat().st_size > 5000
 
 

@@ -354,10 +354,9 @@ def spectrum(runs, out, source):
     folder = run_folder(runs, "model", "tt")
     print(f"datasheet: model spectrum at tt from {folder}")
     frequency, amplitude = read_spectrum(folder)
-    figures = unit_figures(folder / "command.log")
-    worst = []
-    for corner in CORNERS:
-        worst.append((unit_figures(run_folder(runs, "model", corner) / "command.log")["sndr_db"], corner))
+    printed = {corner: unit_figures(run_folder(runs, "model", corner) / "command.log") for corner in CORNERS}
+    figures = printed["tt"]
+    worst = [(printed[corner]["sndr_db"], corner) for corner in CORNERS]
     axis.plot([f / 1e6 for f in frequency], amplitude, color="black", linewidth=0.6)
     axis.set_xlim(0, frequency[-1] / 1e6)
     axis.set_ylim(-140, 5)
