@@ -25,20 +25,38 @@ xna out a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29
 xnb out b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ parallel pull-down
 .ends lahsh_clkgen_nor
 
-.subckt lahsh_clkgen clk cal rst strobe phi1 phi1_b phi1e phi1e_b phi1s phi1s_b phi2 phi2_b phi2f phi2f_b
+.subckt lahsh_clkgen clk en cal rst strobe phi1 phi1_b phi1e phi1e_b phi1s phi1s_b phi2 phi2_b phi2f phi2f_b
 + phir phir_b latch_clk vdd vss
 
-* input inverters
-xin_clk clk ck_b vdd vss lahsh_clkgen_inv
+* power-down: en low stops the clock in its hold state, forces the calibration request, holds
+* phi1e low and cuts every static path; the phase rails then rest on the keeper below
+* en_b has light loads, so that it holds phi1e low before the calibration request reaches it.
+xin_en en en_b vdd vss lahsh_clkgen_inv
+xin_en2 en_b en_t vdd vss lahsh_clkgen_inv wn=0.84 wp=1.68 $ rail NMOS switches, a NAND and the enable delay
+xin_en3 en_t en_bb vdd vss lahsh_clkgen_inv wn=0.84 wp=1.68 $ rail PMOS switch and quiet charger, about 0.1 pF
+
+* clock and phi1e wait about 20 ns after en rises, so that the rails leave their keeper levels first
+* The delay holds no static current: the RC is driven by an inverter and ends on one gate. While
+* it runs, the calibration request holds phi1s and phi2f low, so a shortened first phase reaches
+* only phi1 and phi2.
+xen_delay_r en_t en_slow vss sky130_fd_pr__res_high_po_0p35 l=64 $ about 60 kohm
+xen_delay_c en_slow vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ about 0.5 pF, 0.69 RC near 20 ns
+xen_delay_clear en_slow en_b vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ empties the delay within a few ns as en falls
+xen_ready en_slow en_ready_b vdd vss lahsh_clkgen_inv
+xen_ready2 en_ready_b en_ready vdd vss lahsh_clkgen_inv wn=0.84 wp=1.68 $ clock NAND and phi1e gate
+
+* input gates
+* clk sits on the upper NMOS of each NAND, so with en low a running clk only charges the stack node.
+xin_clk clk en_ready ck_b vdd vss lahsh_clkgen_nand
 xin_clk2 ck_b ck vdd vss lahsh_clkgen_inv wn=0.84 wp=1.68
-xin_cal cal request_b vdd vss lahsh_clkgen_inv
+xin_cal cal en_b request_b vdd vss lahsh_clkgen_nor
 xin_cal2 request_b request vdd vss lahsh_clkgen_inv
 xin_rst rst rst_b vdd vss lahsh_clkgen_inv
 xin_rst2 rst_b rst_t vdd vss lahsh_clkgen_inv
 xin_strobe strobe strobe_b vdd vss lahsh_clkgen_inv
 
 * delayed clock, 10 to 14 ns behind clk
-xdelay_drive clk delay_drive vdd vss lahsh_clkgen_inv
+xdelay_drive clk en_t delay_drive vdd vss lahsh_clkgen_nand $ stopped high with en low
 xdelay_r delay_drive delay_rc vss sky130_fd_pr__res_high_po_0p69 l=64 $ about 30 kohm
 xdelay_c delay_rc vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ about 0.5 pF, 0.69 RC near 10 ns
 xdelay_out delay_rc delayed vdd vss lahsh_clkgen_inv
@@ -65,7 +83,7 @@ xslave_nb hold_extend delayed slave_nmid vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.
 xslave_na slave_nmid hold_master_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clocked inverter, stacked
 xslave_set hold_extend request_b vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, for little leakage while off
 xslave_c hold_extend vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF, droops well under 0.1 V in one clk low phase
-xquiet_charge quiet vss vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ about 0.6 uA, always on; W=0.42 has no valid ss model at L=20
+xquiet_charge quiet en_bb vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ about 0.6 uA while enabled; W=0.42 has no valid ss model at L=20
 xquiet_reset quiet request vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ empties quiet while requested
 xquiet_c quiet vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF, quiet reaches the leaker's threshold 0.5 us or more after the request falls
 xslave_leak hold_extend quiet vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clears the slave once quiet is up
@@ -99,14 +117,34 @@ xhold_delay2 hold_delay_b hold_done vdd vss lahsh_clkgen_inv l=1.6
 * The bootstrapped switches see their phases against vdd and vss, so a phase that reached a rail
 * would put the whole supply across their devices while they are off. The divider current is
 * 0.1 mA. Each rail is decoupled to its own supply so that it follows supply steps.
-xrail_high vdd rail_high vss sky130_fd_pr__res_high_po_0p69 l=2 $ about 1.4 kohm
-xrail_mid rail_high rail_low vss sky130_fd_pr__res_high_po_0p69 l=32 $ about 15 kohm
-xrail_low rail_low vss vss sky130_fd_pr__res_high_po_0p69 l=2 $ about 1.4 kohm
+* en low opens the divider at both ends and in the middle, and the keeper then holds each rail a
+* few hundred mV inside its supply; leakage between the rails only pulls them towards each other.
+xrail_top rail_top en_bb vdd vdd sky130_fd_pr__pfet_01v8 W=24 L=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ about 50 ohm, moves rail_high about 5 mV
+xrail_high rail_top rail_high vss sky130_fd_pr__res_high_po_0p69 l=2 $ about 1.4 kohm
+xrail_mid rail_high rail_mid vss sky130_fd_pr__res_high_po_0p69 l=32 $ about 15 kohm
+xrail_cut rail_mid en_t rail_low vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 0.2 kohm against 15 kohm
+xrail_low rail_low rail_bottom vss sky130_fd_pr__res_high_po_0p69 l=2 $ about 1.4 kohm
+xrail_bottom rail_bottom en_t vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ about 50 ohm, moves rail_low about 5 mV
+
+* rail keeper, diode-connected devices from vdd to vss
+* Wide short end devices and three long middle ones: with the divider open the ends take about
+* 0.1 to 0.35 V each and the middle the rest, so rail_high rests near vdd - 0.1 V and rail_low
+* near 0.35 V at tt. Enabled, the middle devices see 0.5 V each and carry well under 1 nA.
+xkeep_high rail_high rail_high vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ wide, so rail_high stays near vdd
+xkeep_mid1 rail_high rail_high rail_keep1 vss sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long, sets the few nA of the keeper
+xkeep_mid2 rail_keep1 rail_keep1 rail_keep2 vss sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long, sets the few nA of the keeper
+xkeep_mid3 rail_keep2 rail_keep2 rail_low vss sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long, sets the few nA of the keeper
+xkeep_low rail_low rail_low vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide, so rail_low stays a few hundred mV above vss
 xdecouple_high rail_high vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF, supplies the phase edges
 xdecouple_low rail_low vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF, takes the charge of six switch gates
 
-* phi1e: early track, forced high in calibration; phase falls before its complement rises
-xe_gate track1 cal_t phi1e_pre vdd vss lahsh_clkgen_nor wn=0.84 wp=3.36
+* phi1e: early track, forced high in calibration while enabled; phase falls before its complement rises
+* en_b reaches xe_cal one inverter after en falls, two gates ahead of the calibration request,
+* so phi1e does not rise at power-down entry. After en rises it waits for en_ready.
+xe_cal cal_b en_b cal_e vdd vss lahsh_clkgen_nor
+xe_ready cal_e en_ready cal_ready_b vdd vss lahsh_clkgen_nand
+xe_ready2 cal_ready_b cal_ready vdd vss lahsh_clkgen_inv
+xe_gate track1 cal_ready phi1e_pre vdd vss lahsh_clkgen_nor wn=0.84 wp=3.36
 xe_drive phi1e_pre phi1e rail_high rail_low vdd vss lahsh_clkgen_drive wn=4 wp=8 $ sinks the bootstrap gate charge
 xe_drive_b phi1e phi1e_b rail_high rail_low vdd vss lahsh_clkgen_drive wn=4 wp=8 $ holds the complement against the kick of its own phase
 

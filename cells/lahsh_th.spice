@@ -4,7 +4,7 @@
 
 * bias and clocks
 xbias iref en cal vcmx cmfb_ref trim_bias vbp vbn vtail vcasn vcasp refn refp cal_start vdd vss lahsh_bias
-xclock clk cal_start rst strobe phi1 phi1_b phi1e phi1e_b phi1s phi1s_b phi2 phi2_b phi2f phi2f_b phir phir_b latch_clk vdd vss lahsh_clkgen
+xclock clk en cal_start rst strobe phi1 phi1_b phi1e phi1e_b phi1s phi1s_b phi2 phi2_b phi2f phi2f_b phir phir_b latch_clk vdd vss lahsh_clkgen
 
 * sampling switches, vin to bottom plates
 xsample_p vinp bottom_p phi1s phi1s_b vdd vss lahsh_bootstrap

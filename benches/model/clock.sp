@@ -11,10 +11,12 @@ vground vss 0 0
 vclk clk_source 0 pulse(0 {vdd} 0 100p 100p 49.9n 100n)
 rclk clk_source clk 50
 vlow low 0 0
+ven en_source 0 {vdd}
+ren en_source en 1k
 rcal low cal 1k
 rrst low rst 1k
 rstrobe low strobe 1k
-xclock clk cal rst strobe phi1 phi1_b phi1e phi1e_b phi1s phi1s_b phi2 phi2_b phi2f phi2f_b
+xclock clk en cal rst strobe phi1 phi1_b phi1e phi1e_b phi1s phi1s_b phi2 phi2_b phi2f phi2f_b
 + phir phir_b latch_clk vdd vss lahsh_clkgen
 
 * loads: top-plate, sampling and flip switches, two each, on 1 pF plates

@@ -10,7 +10,9 @@ vground vss 0 0
 vclk clk_source 0 pulse(0 {vdd} 20n 100p 100p 49.9n 100n)
 rclk clk_source clk 50
 vcontrol control 0 0
-xclock clk control control control phi1 phi1_b phi1e phi1e_b phi1s phi1s_b phi2 phi2_b phi2f phi2f_b
+ven en_source 0 {vdd}
+ren en_source en 1k
+xclock clk en control control control phi1 phi1_b phi1e phi1e_b phi1s phi1s_b phi2 phi2_b phi2f phi2f_b
 + phir phir_b latch_clk vdd vss lahsh_clkgen
 
 * input 0.9 V +- 0.25 V through 50 ohm

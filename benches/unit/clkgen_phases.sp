@@ -17,8 +17,10 @@ vstrobe strobe_source 0 pwl(0 0 1600.5n 0 1600.6n {vdd} 1700.5n {vdd} 1700.6n 0)
 rcal cal_source cal 1k
 rrst rst_source rst 1k
 rstrobe strobe_source strobe 1k
+ven en_source 0 {vdd}
+ren en_source en 1k
 
-xclock clk cal rst strobe phi1 phi1_b phi1e phi1e_b phi1s phi1s_b phi2 phi2_b phi2f phi2f_b
+xclock clk en cal rst strobe phi1 phi1_b phi1e phi1e_b phi1s phi1s_b phi2 phi2_b phi2f phi2f_b
 + phir phir_b latch_clk vdd vss lahsh_clkgen
 
 * loads: top-plate, sampling and flip switches, two each

@@ -21,7 +21,7 @@ vforce force 0 pwl(0 0.3 {step} 0.3 {step+0.1n} 1.0)
 rforce force vcmx 50
 
 xbias iref en cal vcmx cmfb_ref trim_bias vbp vbn vtail vcasn vcasp refn refp cal_start vdd vss lahsh_bias
-xclock clk cal_start vss vss phi1 phi1_b phi1e phi1e_b phi1s phi1s_b phi2 phi2_b phi2f phi2f_b
+xclock clk en cal_start vss vss phi1 phi1_b phi1e phi1e_b phi1s phi1s_b phi2 phi2_b phi2f phi2f_b
 + phir phir_b latch_clk vdd vss lahsh_clkgen
 
 * loads: top-plate, sampling and flip switches, two each
