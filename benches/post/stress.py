@@ -50,23 +50,56 @@ def check_coverage(names, expected):
             raise transient.MeasureError(f"{instance}: devices {sorted(expected - present)} are not recorded")
 
 
-def measure(folder, cell=None, subcircuit="lahsh_bootstrap"):
-    """Least of vdd less the largest |Vgs|, |Vgd| or |Vds| of any device, over the record."""
+def least_margin(names, time, wave, start=None, stop=None):
+    """Least of vdd less the largest |Vgs|, |Vgd| or |Vds| of any device from start to stop, and where."""
+    margin, worst = None, None
+    for name in names:
+        for k, supply in enumerate(wave["vdd"]):
+            if start is not None and time[k] < start or stop is not None and time[k] > stop:
+                continue
+            vgs, vds = wave[f"{name}[vgs]"][k], wave[f"{name}[vds]"][k]
+            room = supply - max(abs(vgs), abs(vds), abs(vgs - vds))
+            if margin is None or room < margin:
+                margin, worst = room, (name, time[k])
+    if margin is None:
+        raise transient.MeasureError(f"no samples from {start} to {stop} s")
+    return margin, worst
+
+
+def measure(folder, cell=None, subcircuit="lahsh_bootstrap", windows=None):
+    """Least margin over the record, or over each named window (start, stop) in seconds."""
     path = pathlib.Path(folder) / "stress.txt"
     names = devices(waves.names(path))
     if cell is not None:
         check_coverage(names, transistors(cell, subcircuit))
     columns = ["vdd"] + [f"{name}[{kind}]" for name in names for kind in ("vgs", "vds")]
     time, wave = waves.read(path, columns)
-    margin, worst = None, None
-    for name in names:
-        for k, supply in enumerate(wave["vdd"]):
-            vgs, vds = wave[f"{name}[vgs]"][k], wave[f"{name}[vds]"][k]
-            room = supply - max(abs(vgs), abs(vds), abs(vgs - vds))
-            if margin is None or room < margin:
-                margin, worst = room, (name, time[k])
-    print(f"stress: least margin on {worst[0]} at {worst[1] * 1e9:.1f} ns", file=sys.stderr)
-    return {"stress_margin_mv": margin * 1e3}
+    if windows is None:
+        margin, worst = least_margin(names, time, wave)
+        print(f"stress: least margin on {worst[0]} at {worst[1] * 1e9:.1f} ns", file=sys.stderr)
+        return {"stress_margin_mv": margin * 1e3}
+    figures = {}
+    for label, (start, stop) in windows.items():
+        if not time[0] <= start < stop <= time[-1]:
+            raise transient.MeasureError(f"window {label} from {start * 1e9:.1f} to {stop * 1e9:.1f} ns "
+                                         f"lies outside the record")
+        margin, worst = least_margin(names, time, wave, start, stop)
+        print(f"stress: {label} from {start * 1e9:.1f} to {stop * 1e9:.1f} ns, least margin on {worst[0]} "
+              f"at {worst[1] * 1e9:.1f} ns", file=sys.stderr)
+        figures[label] = margin * 1e3
+    return figures
+
+
+def measure_point(path, cell=None, subcircuit="lahsh_bootstrap"):
+    """Least margin in an operating point record of the same columns, in mV."""
+    names = devices(waves.names(path))
+    if cell is not None:
+        check_coverage(names, transistors(cell, subcircuit))
+    columns = ["vdd"] + [f"{name}[{kind}]" for name in names for kind in ("vgs", "vds")]
+    point = waves.read_point(path, columns)
+    margin, worst = least_margin(names, [0.0], {name: [value] for name, value in point.items()})
+    print(f"stress: operating point, least margin on {worst[0]}", file=sys.stderr)
+    return margin * 1e3
 
 
 def main(argv):
