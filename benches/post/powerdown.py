@@ -1,0 +1,126 @@
+"""Power-down current and switch stress of the track-and-hold"""
+
+import pathlib
+import sys
+
+if __package__ in (None, ""):
+    sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+    from post import stress, transient, waves
+else:
+    from . import stress, transient, waves
+
+CELL = pathlib.Path(__file__).resolve().parents[2] / "cells" / "lahsh_bootstrap.spice"
+SETTLE = 400e-9        # from en falling or clk stopping to the start of a current window
+EDGE_GUARD = 5e-9      # from the end of the stopped window to the clk edge that restarts it
+MIN_WINDOW = 500e-9    # shortest current window
+ENTRY_BEFORE = 5e-9    # entry window, before en falls
+ENTRY_AFTER = 100e-9   # entry window, after en falls
+MIN_STOP = 1e-6        # shortest clk stop while en is low
+OP_START = "powerdown: operating point"
+OP_DONE = "powerdown: operating point done"
+
+
+def enable_edges(time, enable, threshold):
+    """The first fall of en after it has risen, and the next rise."""
+    rises = transient.crossings(time, enable, threshold, "rise")
+    falls = transient.crossings(time, enable, threshold, "fall")
+    fall = next((edge for edge in falls if rises and edge > rises[0]), None)
+    if fall is None:
+        raise transient.MeasureError("en never falls after it has risen")
+    rise = next((edge for edge in rises if edge > fall), None)
+    if rise is None:
+        raise transient.MeasureError("en never rises again after it falls")
+    return fall, rise
+
+
+def clock_stop(time, clock, threshold, fall, rise):
+    """(start, end) of the longest stretch without a clk edge while en is low."""
+    edges = sorted(transient.crossings(time, clock, threshold, "rise")
+                   + transient.crossings(time, clock, threshold, "fall"))
+    inside = [fall] + [edge for edge in edges if fall < edge < rise] + [rise]
+    start, end = max(zip(inside, inside[1:]), key=lambda pair: pair[1] - pair[0])
+    if end - start < MIN_STOP:
+        raise transient.MeasureError(f"clk stops for {(end - start) * 1e9:.1f} ns while en is low, "
+                                     f"less than {MIN_STOP * 1e9:.0f} ns")
+    if start - fall < SETTLE + MIN_WINDOW:
+        raise transient.MeasureError(f"clk runs for {(start - fall) * 1e9:.1f} ns after en falls, "
+                                     f"too short for a window")
+    return start, end
+
+
+def mean_current(time, current, label, start, stop):
+    """Mean supply current over a window of at least MIN_WINDOW, in uA."""
+    if stop - start < MIN_WINDOW:
+        raise transient.MeasureError(f"{label} window of {(stop - start) * 1e9:.1f} ns, "
+                                     f"less than {MIN_WINDOW * 1e9:.0f} ns")
+    mean = transient.mean_over(time, current, start, stop)
+    print(f"powerdown: {label} from {start * 1e9:.1f} to {stop * 1e9:.1f} ns, mean {mean * 1e6:.4g} uA",
+          file=sys.stderr)
+    return mean * 1e6
+
+
+def operating_points(log):
+    """Check that each operating point section of the log converged; returns how many there are."""
+    path = pathlib.Path(log)
+    if not path.is_file():
+        raise transient.MeasureError(f"{path}: no such file")
+    sections, current = [], None
+    for line in path.read_text().splitlines():
+        text = line.strip()
+        if text.startswith(OP_DONE):
+            if current is None:
+                raise transient.MeasureError(f"{path}: an operating point ends that never started")
+            sections.append(current)
+            current = None
+        elif text.startswith(OP_START):
+            current = []
+        elif current is not None:
+            current.append(text)
+    if current is not None:
+        raise transient.MeasureError(f"{path}: an operating point never finished")
+    for number, section in enumerate(sections, start=1):
+        stepping = [text for text in section if "stepping" in text.lower()]
+        failed = [text for text in section if "transient op" in text.lower() or text.lower().startswith("error")]
+        if stepping and "failed" in stepping[-1].lower():
+            failed.append(stepping[-1])
+        if failed:
+            raise transient.MeasureError(f"operating point {number} did not converge: {failed[0]}")
+    print(f"powerdown: {len(sections)} operating points converged", file=sys.stderr)
+    return len(sections)
+
+
+def measure(folder, cell=None):
+    """Supply current with en low, stress in three windows and in the operating point, the reference left on."""
+    folder = pathlib.Path(folder)
+    names = ["clk", "en", "vdd", "idd"]
+    time, wave = waves.read(folder / "powerdown.txt", names)
+    threshold = wave["vdd"][0] / 2
+    fall, rise = enable_edges(time, wave["en"], threshold)
+    stop_start, stop_end = clock_stop(time, wave["clk"], threshold, fall, rise)
+    figures = {
+        "idd_off_running_ua": mean_current(time, wave["idd"], "en low, clk running", fall + SETTLE, stop_start),
+        "idd_off_stopped_ua": mean_current(time, wave["idd"], "en low, clk stopped", stop_start + SETTLE,
+                                           stop_end - EDGE_GUARD),
+    }
+    windows = {
+        "stress_entry_mv": (fall - ENTRY_BEFORE, fall + ENTRY_AFTER),
+        "stress_off_mv": (fall + ENTRY_AFTER, rise),
+        "stress_exit_mv": (rise, time[-1]),
+    }
+    figures.update(stress.measure(folder, cell=cell, windows=windows))
+    if operating_points(folder / "run.log") != 2:
+        raise transient.MeasureError("the log does not hold the two operating points")
+    figures["stress_op_mv"] = stress.measure_point(folder / "stress_op.txt", cell=cell)
+    reference = waves.read_point(folder / "reference_op.txt", ["reference_current", "reference_pin"])
+    figures["iref_left_on_ua"] = reference["reference_current"] * 1e6
+    figures["iref_left_on_v"] = reference["reference_pin"]
+    return figures
+
+
+def main(argv):
+    folder = argv[1] if len(argv) > 1 else "."
+    return waves.report("powerdown", lambda: measure(folder, cell=CELL), (transient.MeasureError,))
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,201 @@
+"""Power-down measurement tests"""
+
+import pathlib
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+from post import powerdown, stress, transient, waves  # noqa: E402
+from records import write  # noqa: E402
+
+VDD = 1.8
+STEP = 1e-9
+END = 4600e-9
+EN_RISE, EN_FALL, EN_RETURN = 10e-9, 1425e-9, 3525e-9
+CLK_STOP, CLK_START = 2500e-9, 3500e-9
+FIRST = "@m.xth.xsample_p.xs.msky130_fd_pr__nfet_01v8"
+SECOND = "@m.xth.xtop_p.xcharge.msky130_fd_pr__pfet_01v8"
+CONVERGED = ["Note: Starting dynamic gmin stepping", "Warning: Dynamic gmin stepping failed",
+             "Note: Starting true gmin stepping", "Note: True gmin stepping completed"]
+
+
+def grid():
+    return [k * STEP for k in range(int(round(END / STEP)) + 1)]
+
+
+def enabled(instant):
+    return EN_RISE <= instant < EN_FALL or instant >= EN_RETURN
+
+
+def clock(instant):
+    """10 MHz, high in the first half of each cycle, stopped low from CLK_STOP to CLK_START."""
+    if CLK_STOP <= instant < CLK_START:
+        return 0.0
+    return VDD if (instant % 100e-9) < 50e-9 else 0.0
+
+
+def current(instant, running, stopped):
+    """500 uA enabled; with en low a 40 uA tail for 300 ns, then running or stopped, and a -50 uA kick
+    in the 2 ns around the clk edge that ends the stop."""
+    if enabled(instant):
+        return 500e-6
+    if instant < EN_FALL + 300e-9:
+        return 40e-6
+    if abs(instant - CLK_START) <= 1e-9:
+        return -50e-6
+    return stopped if CLK_STOP <= instant < CLK_START else running
+
+
+def main_record(path, running=3e-6, stopped=0.2e-6, en=enabled, clk=clock):
+    time = grid()
+    write(path / "powerdown.txt", time, {
+        "clk": [clk(t) for t in time], "en": [VDD if en(t) else 0.0 for t in time],
+        "vdd": [VDD] * len(time), "idd": [current(t, running, stopped) for t in time]})
+
+
+def dip(instant, at, depth):
+    """A 4 ns wide triangle of depth volts at one instant."""
+    return max(0.0, depth * (1 - abs(instant - at) / 2e-9))
+
+
+def stress_record(path, first_dips, second_dips):
+    """Two devices whose |Vds| is 1.2 V with triangular rises at (instant, volts)."""
+    time = grid()
+    columns = {"vdd": [VDD] * len(time)}
+    for name, dips in ((FIRST, first_dips), (SECOND, second_dips)):
+        columns[f"{name}[vgs]"] = [0.3] * len(time)
+        columns[f"{name}[vds]"] = [1.2 + sum(dip(t, at, depth) for at, depth in dips) for t in time]
+    write(path / "stress.txt", time, columns)
+
+
+def point_record(path, name, columns):
+    """One operating point as wrdata writes it: a scale column first."""
+    names = list(columns)
+    path.joinpath(name).write_text(" ".join(["scale"] + names) + "\n"
+                                   + " ".join(f"{columns[key]:.9e}" for key in [names[0]] + names) + "\n")
+
+
+def log_record(path, sections):
+    lines = ["Circuit: power-down"]
+    for section in sections:
+        lines += ["powerdown: operating point with en low"] + section + ["powerdown: operating point done"]
+    path.joinpath("run.log").write_text("\n".join(lines) + "\n")
+
+
+def full_record(path, first_dips=((700e-9, 0.65), (1430e-9, 0.5), (3600e-9, 0.55)),
+                second_dips=((3000e-9, 0.4),), op_vds=1.5):
+    """Every file of a run: margins 100 mV at entry, 200 mV off, 50 mV at exit, 300 mV in the op."""
+    main_record(path)
+    stress_record(path, first_dips, second_dips)
+    point_record(path, "stress_op.txt", {"vdd": VDD, f"{FIRST}[vgs]": 0.3, f"{FIRST}[vds]": op_vds,
+                                         f"{SECOND}[vgs]": -0.2, f"{SECOND}[vds]": 0.1})
+    point_record(path, "reference_op.txt", {"reference_current": 10e-6, "reference_pin": 0.75})
+    log_record(path, [CONVERGED, []])
+
+
+def test_currents_in_each_window(tmp_path):
+    print("3 uA with clk running, 0.2 uA stopped, a 40 uA tail after en falls")
+    full_record(tmp_path)
+    figures = powerdown.measure(tmp_path)
+    print(figures)
+    assert figures["idd_off_running_ua"] == pytest.approx(3.0, rel=1e-3)
+    assert figures["idd_off_stopped_ua"] == pytest.approx(0.2, rel=1e-3)
+    main_record(tmp_path, running=0.2e-6, stopped=3e-6)
+    figures = powerdown.measure(tmp_path)
+    assert figures["idd_off_running_ua"] == pytest.approx(0.2, rel=1e-3)
+    assert figures["idd_off_stopped_ua"] == pytest.approx(3.0, rel=1e-3)
+
+
+def test_stress_in_each_window(tmp_path):
+    print("dips of 100 mV at entry, 200 mV off, 50 mV at exit, and -50 mV before en falls")
+    full_record(tmp_path)
+    figures = powerdown.measure(tmp_path)
+    assert figures["stress_entry_mv"] == pytest.approx(100, abs=0.1)
+    assert figures["stress_off_mv"] == pytest.approx(200, abs=0.1)
+    assert figures["stress_exit_mv"] == pytest.approx(50, abs=0.1)
+    assert figures["stress_op_mv"] == pytest.approx(300, abs=0.1)
+    assert figures["iref_left_on_ua"] == pytest.approx(10, rel=1e-6)
+    assert figures["iref_left_on_v"] == pytest.approx(0.75, rel=1e-6)
+
+
+def test_stress_takes_the_worst_device_in_either_order(tmp_path):
+    print("the deeper dip of each window on either device")
+    full_record(tmp_path, first_dips=((1430e-9, 0.5), (3000e-9, 0.2)), second_dips=((1440e-9, 0.3), (3000e-9, 0.4)))
+    figures = powerdown.measure(tmp_path)
+    assert (figures["stress_entry_mv"], figures["stress_off_mv"]) == pytest.approx((100, 200), abs=0.1)
+    full_record(tmp_path, first_dips=((1440e-9, 0.3), (3000e-9, 0.4)), second_dips=((1430e-9, 0.5), (3000e-9, 0.2)))
+    figures = powerdown.measure(tmp_path)
+    assert (figures["stress_entry_mv"], figures["stress_off_mv"]) == pytest.approx((100, 200), abs=0.1)
+    assert figures["stress_exit_mv"] == pytest.approx(600, abs=0.1)
+
+
+def test_operating_point_that_fell_back_fails(tmp_path):
+    full_record(tmp_path)
+    for failed in (["Warning: source stepping failed", "Note: Transient op started",
+                    "Note: Transient op finished successfully"],
+                   ["Warning: Dynamic gmin stepping failed", "Warning: True gmin stepping failed",
+                    "Warning: source stepping failed"]):
+        print(f"operating point log: {failed[-1]}")
+        log_record(tmp_path, [failed, []])
+        with pytest.raises(transient.MeasureError):
+            powerdown.measure(tmp_path)
+    log_record(tmp_path, [CONVERGED])
+    with pytest.raises(transient.MeasureError):
+        powerdown.measure(tmp_path)
+    tmp_path.joinpath("run.log").write_text("powerdown: operating point with en low\nNote: Starting source stepping\n")
+    with pytest.raises(transient.MeasureError):
+        powerdown.measure(tmp_path)
+
+
+def test_record_without_power_down_fails(tmp_path):
+    full_record(tmp_path)
+    print("en never falls, then never rises again")
+    main_record(tmp_path, en=lambda t: t >= EN_RISE)
+    with pytest.raises(transient.MeasureError):
+        powerdown.measure(tmp_path)
+    main_record(tmp_path, en=lambda t: EN_RISE <= t < EN_FALL)
+    with pytest.raises(transient.MeasureError):
+        powerdown.measure(tmp_path)
+
+
+def test_clock_that_never_stops_fails(tmp_path):
+    full_record(tmp_path)
+    print("clk runs all through power-down, then stops for 0.5 us only")
+    main_record(tmp_path, clk=lambda t: VDD if (t % 100e-9) < 50e-9 else 0.0)
+    with pytest.raises(transient.MeasureError):
+        powerdown.measure(tmp_path)
+    main_record(tmp_path, clk=lambda t: 0.0 if 2500e-9 <= t < 3000e-9 else (VDD if (t % 100e-9) < 50e-9 else 0.0))
+    with pytest.raises(transient.MeasureError):
+        powerdown.measure(tmp_path)
+
+
+def test_missing_or_garbled_files_fail(tmp_path):
+    full_record(tmp_path)
+    for name in ("stress_op.txt", "reference_op.txt", "stress.txt", "run.log", "powerdown.txt"):
+        print(f"without {name}")
+        saved = tmp_path.joinpath(name).read_text()
+        tmp_path.joinpath(name).unlink()
+        with pytest.raises((waves.WaveError, transient.MeasureError)):
+            powerdown.measure(tmp_path)
+        tmp_path.joinpath(name).write_text(saved)
+    print("operating point with two rows, then with a garbled value")
+    saved = tmp_path.joinpath("stress_op.txt").read_text()
+    tmp_path.joinpath("stress_op.txt").write_text(saved + saved.splitlines()[1] + "\n")
+    with pytest.raises(waves.WaveError):
+        powerdown.measure(tmp_path)
+    tmp_path.joinpath("stress_op.txt").write_text(saved.replace("e+00", "e+0x", 1))
+    with pytest.raises(waves.WaveError):
+        powerdown.measure(tmp_path)
+
+
+def test_stress_window_outside_the_record_fails(tmp_path):
+    stress_record(tmp_path, ((1430e-9, 0.5),), ())
+    print("a window inside the record, then one past its end")
+    figures = stress.measure(tmp_path, windows={"entry": (1400e-9, 1500e-9), "late": (2000e-9, 2100e-9)})
+    assert figures == pytest.approx({"entry": 100, "late": 600}, abs=0.1)
+    assert stress.measure(tmp_path)["stress_margin_mv"] == pytest.approx(100, abs=0.1)
+    with pytest.raises(transient.MeasureError):
+        stress.measure(tmp_path, windows={"late": (4000e-9, 5000e-9)})
