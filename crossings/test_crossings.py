@@ -45,6 +45,7 @@ def test_project_crossings_span_the_ranges():
     found = corners.crossings()
     assert corners.setting(found["ss_cold_high_supply"]) == "ss 1.9 -10 high high"
     assert corners.setting(found["ff_hot_low_supply"]) == "ff 1.7 70 low low"
+    assert corners.setting(found["ff_hot_high_supply"]) == "ff 1.9 70 low low"
     assert {entry["process"] for entry in found.values()} == {"ss", "ff"}
 
 
