@@ -9,7 +9,7 @@ xp a on_b b vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} 
 .subckt lahsh_cmfb outp outn vcm cmfb_ref cmfb phi1 phi1_b phi2 phi2_b preset vdd vss
 
 * sense capacitors, MIM top plate on the high-impedance control node
-xsense_p cmfb outp sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ 0.2 pF, with 0.46 pF of sink gates cmfb takes 0.45 of the output CM
+xsense_p cmfb outp sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ 0.2 pF; against the 71 fF of CMFB-unit gates and about 12 fF of wiring on cmfb, the node takes 0.83 of the output CM
 xsense_n cmfb outn sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ 0.2 pF
 
 * refresh capacitors, bottom plate on the output side

@@ -13,6 +13,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "benches"))
 import blocks  # noqa: E402
+import calib as calib_bench  # noqa: E402
 import lahsh_model as model  # noqa: E402
 import model_agree  # noqa: E402
 from post import transient, waves  # noqa: E402
@@ -427,3 +428,54 @@ def test_margin_above_ninety_is_one_pole():
     assert second == pytest.approx(1e3 * unity)
     small = 1e-3
     assert model.settling_error(stage, small, 3 / unity) == pytest.approx(small * math.exp(-3), rel=1e-2)
+
+
+# calibration bench: feedback factor and the search's run folder
+
+def test_calib_feedback_factor_known(tmp_path):
+    print("calib: Cs 1 pF, coupling 10 fF, top plate 1.1 pF give beta 0.918")
+    files = capacitance_files(1e-12, 10e-15, 1.1e-12)
+    assert calib_bench.feedback_factor(Files(tmp_path, files)) == pytest.approx(1.01 / 1.1, rel=1e-4)
+
+
+def test_calib_feedback_factor_out_of_range_fails(tmp_path):
+    print("calib: a top plate five times Cs gives beta 0.2, which fails")
+    with pytest.raises(transient.MeasureError):
+        calib_bench.feedback_factor(Files(tmp_path, capacitance_files(1e-12, 0.0, 5e-12)))
+
+
+def test_calib_feedback_factor_missing_run_fails(tmp_path):
+    print("calib: no capacitance records fails")
+    with pytest.raises(waves.WaveError):
+        calib_bench.feedback_factor(Files(tmp_path, {}))
+
+
+def test_calib_search_folder(tmp_path, monkeypatch):
+    print("calib: the search deck includes a local co-simulation file that names the linked logic")
+    logic = tmp_path / "logic.vvp"
+    logic.write_text("logic")
+    monkeypatch.setattr(calib_bench, "LOGIC", logic)
+    body = calib_bench.prepare(tmp_path / "search")
+    assert ".include cal_cosim.inc" in body and "$ROOT/benches/cal_cosim.inc" not in body
+    include = (tmp_path / "search" / "cal_cosim.inc").read_text()
+    assert 'sim_args=["./cosim.vvp"]' in include and calib_bench.COSIM_PATH not in include
+    assert (tmp_path / "search" / "cosim.vvp").resolve() == logic
+
+
+def test_calib_search_without_logic_fails(tmp_path, monkeypatch):
+    print("calib: a missing co-simulation build fails")
+    monkeypatch.setattr(calib_bench, "LOGIC", tmp_path / "missing.vvp")
+    with pytest.raises(transient.MeasureError):
+        calib_bench.prepare(tmp_path / "search")
+
+
+def test_calib_search_deck_without_include_fails(tmp_path, monkeypatch):
+    print("calib: a search deck that does not include the co-simulation fails")
+    logic = tmp_path / "logic.vvp"
+    logic.write_text("logic")
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n.end\n")
+    monkeypatch.setattr(calib_bench, "LOGIC", logic)
+    monkeypatch.setattr(calib_bench, "DECK", deck)
+    with pytest.raises(transient.MeasureError):
+        calib_bench.prepare(tmp_path / "search")

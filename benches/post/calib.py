@@ -63,21 +63,3 @@ def measure(folder, beta):
     figures["offset_trimmed_mv"] = abs(trimmed) * beta * 1e3
     figures["offset_raw_mv"] = raw * beta * 1e3
     return figures
-
-
-def main(argv):
-    if len(argv) != 3:
-        print("usage: calib.py FOLDER BETA", file=sys.stderr)
-        return 2
-
-    def figures():
-        beta = float(argv[2])
-        if not 0.5 < beta <= 1:
-            raise transient.MeasureError(f"feedback factor {beta} is out of range")
-        return measure(argv[1], beta)
-
-    return waves.report("calib", figures, (transient.MeasureError, ValueError))
-
-
-if __name__ == "__main__":
-    sys.exit(main(sys.argv))
