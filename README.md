@@ -6,7 +6,7 @@ ultrasound patch, in SKY130 at 1.8 V (1.7 to 1.9 V, -10 to 70 C). It samples at
 within 40 ns. At enable it trims its own OTA offset with a latch and a
 successive-approximation search in SystemVerilog.
 
-## Design
+## Blocks
 
 ```
               +----------------------- lahsh_th --------------------------------+
@@ -25,80 +25,6 @@ successive-approximation search in SystemVerilog.
               +-----------------------------------------------------------------+
    lahsh_cal (rtl/lahsh_cal.sv): clk, en, cmp --> trim[5:0], cal, rst, strobe, preset, done
 ```
-
-While clk is high the bootstrapped input switches (phase phi1s) put the input on
-the bottom plates of two 1 pF MIM capacitors, whose top plates are held at the
-OTA input common mode vcmx by bootstrapped switches (phi1e, which opens first).
-While clk is low the bottom plates flip onto the outputs of the same side
-(phi2f) and the OTA drives the held difference with a feedback factor of about
-0.9. The OTA is an NMOS-input folded cascode whose four cascodes each have
-their own booster. A switched-capacitor CMFB sets the output common mode to vcm.
-
-Each bootstrapped switch lifts its gate about 0.73 vdd above its input while
-on, and no device of it sees more than the supply: the clock generator drives
-the switch phases between local rails about 0.14 V inside vdd and vss, and the
-gate discharges through a cascoded, current-limited path. The cascode matters
-at the first turn-off after power-up. The top-plate switches are on from
-before enable, with vcmx at 0 V, and their boost capacitors charge to the high
-phase level (about 0.94 vdd) instead of 0.73 vdd. At enable `lahsh_bias` holds
-the clock generator in its calibration state (top plates on vcmx, flip
-switches open) until vcmx is up, so no top plate is pushed below ground. The
-clock generator ends that hold, and the one from `cal`, only at the next
-rising edge of a copy of clk delayed by 10 to 14 ns, so the switch phases never
-change near a clk edge.
-
-At enable the biases start while `lahsh_cal` waits 18 cycles, with `preset`
-charging the CMFB for the first 8. With `cal` high the top-plate switches stay
-closed, the input and flip switches stay open and phi1 and phi2 keep running
-for the CMFB. Each of six bits then takes eight cycles: the trial code and the
-output reset, five cycles in which the open-loop OTA integrates its own offset,
-and a decision of the latch at the falling clk edge. `done` rises 68 cycles
-after enable.
-
-`lahsh_cal` is clocked by the sample clock, and every output is a register, so
-no glitch reaches the analog macro. en low clears every register at once, and
-its release passes a synchroniser, so a search always starts over. The cycle
-counts are parameters:
-
-| Parameter | Default | Cycles |
-|---|---|---|
-| SYNC | 2 | synchroniser flops on en |
-| WAIT | 16 | start-up wait at mid-code |
-| PRESET | 8 | preset high, at the start of WAIT |
-| RESET | 2 | each trial code with rst high, and the final code before done |
-| INTEGRATE | 5 | open-loop integration of each bit |
-| STROBE | 1 | strobe high; the bit is kept at the next rising edge when cmp is high |
-| BITS | 6 | trim code width, offset binary with mid-code 100000 |
-
-The defaults give 2 + 16 + 6 x 8 + 2 = 68 cycles from en to done.
-
-Each block is one hand-written SPICE subcircuit in `cells/`, sized from the
-gm/ID tables that `benches/gmid/gmid.py` generates (`make gmid`). Every MOS has
-its junction areas, and every block that is not drawn carries estimated wire
-loads. The boosted OTA is drawn by `layout/lahsh_ota.py` (`make layout`, into
-`build/gds/lahsh_ota.gds`), and every bench of `signoff/lahsh.toml` simulates
-its extracted netlist. The input pair is common-centroid, the tail, fold
-sources, sinks and CMFB devices are interdigitated with dummies at both ends,
-the two halves are mirror images, and each booster sits beside the cascode it
-drives.
-
-![OTA layout](doc/lahsh_ota_layout.png)
-The plan review's faults and their fixes are in the [Design review](doc/design_review.rst),
-and the design failures met while building are in the [Design notes](doc/design_notes.rst).
-
-## Ports
-
-| Port | Direction | Level | Description |
-|---|---|---|---|
-| vdd, vss | supply | 1.8 V | analog supply |
-| vinp, vinn | input | 0.9 V common mode | full scale 1 Vpp differential |
-| voutp, voutn | output | 0.9 V common mode | valid in hold, 1 pF load each |
-| vcm | input | 0.9 V | common-mode reference |
-| iref | input | 10 uA | current into the pin |
-| clk | input | 10 MHz | high tracks, low holds |
-| en | input | digital | low powers down and clears the search |
-| cal, rst, strobe, preset, trim[5:0] | input | digital | from `lahsh_cal` |
-| cmp | output | digital | latch decision to `lahsh_cal` |
 
 ## Results
 
@@ -210,6 +136,82 @@ corner:
 Rows that are not met, and parts that are not built, are listed in
 `signoff/pending`. The [LAHSH datasheet](doc/datasheet.rst) gives the
 operating conditions, the timing and the curves behind these figures.
+
+## Design
+
+While clk is high the bootstrapped input switches (phase phi1s) put the input on
+the bottom plates of two 1 pF MIM capacitors, whose top plates are held at the
+OTA input common mode vcmx by bootstrapped switches (phi1e, which opens first).
+While clk is low the bottom plates flip onto the outputs of the same side
+(phi2f) and the OTA drives the held difference with a feedback factor of about
+0.9. The OTA is an NMOS-input folded cascode whose four cascodes each have
+their own booster. A switched-capacitor CMFB sets the output common mode to vcm.
+
+Each bootstrapped switch lifts its gate about 0.73 vdd above its input while
+on, and no device of it sees more than the supply: the clock generator drives
+the switch phases between local rails about 0.14 V inside vdd and vss, and the
+gate discharges through a cascoded, current-limited path. The cascode matters
+at the first turn-off after power-up. The top-plate switches are on from
+before enable, with vcmx at 0 V, and their boost capacitors charge to the high
+phase level (about 0.94 vdd) instead of 0.73 vdd. At enable `lahsh_bias` holds
+the clock generator in its calibration state (top plates on vcmx, flip
+switches open) until vcmx is up, so no top plate is pushed below ground. The
+clock generator ends that hold, and the one from `cal`, only at the next
+rising edge of a copy of clk delayed by 10 to 14 ns, so the switch phases never
+change near a clk edge.
+
+At enable the biases start while `lahsh_cal` waits 18 cycles, with `preset`
+charging the CMFB for the first 8. With `cal` high the top-plate switches stay
+closed, the input and flip switches stay open and phi1 and phi2 keep running
+for the CMFB. Each of six bits then takes eight cycles: the trial code and the
+output reset, five cycles in which the open-loop OTA integrates its own offset,
+and a decision of the latch at the falling clk edge. `done` rises 68 cycles
+after enable.
+
+`lahsh_cal` is clocked by the sample clock, and every output is a register, so
+no glitch reaches the analog macro. en low clears every register at once, and
+its release passes a synchroniser, so a search always starts over. The cycle
+counts are parameters:
+
+| Parameter | Default | Cycles |
+|---|---|---|
+| SYNC | 2 | synchroniser flops on en |
+| WAIT | 16 | start-up wait at mid-code |
+| PRESET | 8 | preset high, at the start of WAIT |
+| RESET | 2 | each trial code with rst high, and the final code before done |
+| INTEGRATE | 5 | open-loop integration of each bit |
+| STROBE | 1 | strobe high; the bit is kept at the next rising edge when cmp is high |
+| BITS | 6 | trim code width, offset binary with mid-code 100000 |
+
+The defaults give 2 + 16 + 6 x 8 + 2 = 68 cycles from en to done.
+
+Each block is one hand-written SPICE subcircuit in `cells/`, sized from the
+gm/ID tables that `benches/gmid/gmid.py` generates (`make gmid`). Every MOS has
+its junction areas, and every block that is not drawn carries estimated wire
+loads. The boosted OTA is drawn by `layout/lahsh_ota.py` (`make layout`, into
+`build/gds/lahsh_ota.gds`), and every bench of `signoff/lahsh.toml` simulates
+its extracted netlist. The input pair is common-centroid, the tail, fold
+sources, sinks and CMFB devices are interdigitated with dummies at both ends,
+the two halves are mirror images, and each booster sits beside the cascode it
+drives.
+
+![OTA layout](doc/lahsh_ota_layout.png)
+The plan review's faults and their fixes are in the [Design review](doc/design_review.rst),
+and the design failures met while building are in the [Design notes](doc/design_notes.rst).
+
+## Ports
+
+| Port | Direction | Level | Description |
+|---|---|---|---|
+| vdd, vss | supply | 1.8 V | analog supply |
+| vinp, vinn | input | 0.9 V common mode | full scale 1 Vpp differential |
+| voutp, voutn | output | 0.9 V common mode | valid in hold, 1 pF load each |
+| vcm | input | 0.9 V | common-mode reference |
+| iref | input | 10 uA | current into the pin |
+| clk | input | 10 MHz | high tracks, low holds |
+| en | input | digital | low powers down and clears the search |
+| cal, rst, strobe, preset, trim[5:0] | input | digital | from `lahsh_cal` |
+| cmp | output | digital | latch decision to `lahsh_cal` |
 
 ## Using it
 
