@@ -41,7 +41,7 @@ vin_tail_n vinn_source in_run_n pwl(0 0 2060n 0 2061n -0.5 2310n -0.5 2311n 0)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(en) v(vdd) v(voutp) v(voutn) v(xth.top_p) v(xth.top_n) v(xth.vcmx)
+save v(clk) v(en) v(vdd) v(voutp) v(voutn) v(xth.top_p) v(xth.top_n) v(xth.vcmx) v(xth.xclock.rail_high) v(xth.xclock.rail_low)
 
 * device voltages of every bootstrapped switch
 set nmos_vgs = ".msky130_fd_pr__nfet_01v8[vgs]"
@@ -70,7 +70,9 @@ let voutd = v(voutp) - v(voutn)
 let top_p = v(xth.top_p)
 let top_n = v(xth.top_n)
 let vcmx = v(xth.vcmx)
-wrdata settle.txt clk en vdd voutd top_p top_n vcmx
+let rail_high = v(xth.xclock.rail_high)
+let rail_low = v(xth.xclock.rail_low)
+wrdata settle.txt clk en vdd voutd top_p top_n vcmx rail_high rail_low
 wrdata stress.txt $columns
 .endc
 .end

@@ -91,11 +91,26 @@ def dipped(time, dips):
     return [1.0 - sum(max(0.0, depth * (1 - abs(instant - at) / 1e-9)) for at, depth in dips) for instant in time]
 
 
-def settle_record(path, tau_rise, tau_fall, dips=((30e-9, 1.2), (320e-9, 0.9), (610e-9, 0.95))):
-    """Two stretched holds: +0.5 V with tau_rise, then -0.5 V with tau_fall; en at 50 ns, vcmx dips."""
-    time = grid(900e-9)
-    clk, cycles = clock(time, holds=[(1, 200e-9), (4, 200e-9)])
-    targets = {1: (0.5, tau_rise), 4: (-0.5, tau_fall)}
+def rail(time, cycles, level, droop, phase, kicks=()):
+    """A rail at level that moves by droop in one phase of each cycle (0 high, 1 low) and by each
+    (instant, step) of kicks for 1 ns."""
+    values = []
+    for instant in time:
+        cycle = max(k for k, (start, _, _) in enumerate(cycles) if start <= instant)
+        low_phase = instant >= cycles[cycle][1]
+        values.append(level + (droop if low_phase == bool(phase) else 0.0)
+                      + sum(step for at, step in kicks if at <= instant < at + 1e-9))
+    return values
+
+
+def settle_record(path, tau_rise, tau_fall, dips=((30e-9, 1.2), (320e-9, 0.9), (610e-9, 0.95)),
+                  high_droop=0.03, low_droop=-0.01, kicks=((60e-9, 0.2), (300e-9, -0.2))):
+    """Two stretched holds, in cycles 2 and 5: +0.5 V with tau_rise, then -0.5 V with tau_fall; en at
+    50 ns, vcmx dips. The high rail moves by high_droop while clk is low, the low rail by low_droop
+    while it is high, each with kicks outside the settled cycle (100 to 200 ns)."""
+    time = grid(1000e-9)
+    clk, cycles = clock(time, holds=[(2, 200e-9), (5, 200e-9)])
+    targets = {2: (0.5, tau_rise), 5: (-0.5, tau_fall)}
     voutd, top = [], []
     for instant in time:
         cycle = max(k for k, (start, _, _) in enumerate(cycles) if start <= instant)
@@ -105,7 +120,9 @@ def settle_record(path, tau_rise, tau_fall, dips=((30e-9, 1.2), (320e-9, 0.9), (
         top.append(1.0 + (0.003 * math.exp(-(instant - start) / 2e-9) + 0.2e-3 if instant < fall + 2e-9 else 0.0))
     write(path / "settle.txt", time, {"clk": clk, "en": [VDD * (instant > 50e-9) for instant in time],
                                       "vdd": [VDD] * len(time), "voutd": voutd, "top_p": top,
-                                      "top_n": [1.0] * len(time), "vcmx": dipped(time, dips)})
+                                      "top_n": [1.0] * len(time), "vcmx": dipped(time, dips),
+                                      "rail_high": rail(time, cycles, 1.66, high_droop, 1, kicks),
+                                      "rail_low": rail(time, cycles, 0.14, low_droop, 0, kicks)})
 
 
 def test_settle_reports_each_polarity(tmp_path):
@@ -117,6 +134,29 @@ def test_settle_reports_each_polarity(tmp_path):
     assert figures["t_settle_ns"] == pytest.approx(5 * math.log(500), rel=0.02)
     assert figures["top_residual_mv"] == pytest.approx(0.2, rel=0.01)
     assert figures["vcmx_min_mv"] == pytest.approx(50, abs=0.5)
+    assert figures["rail_high_droop_mv"] == pytest.approx(30, rel=1e-3)
+    assert figures["rail_low_droop_mv"] == pytest.approx(10, rel=1e-3)
+    assert figures["rail_high_mean_v"] == pytest.approx(1.675, abs=1e-4)
+    assert figures["rail_low_mean_v"] == pytest.approx(0.135, abs=1e-4)
+
+
+def test_settle_rail_droop_of_each_rail_in_either_order(tmp_path):
+    print("the high rail moves 5 mV and the low rail 40 mV, then the other way round")
+    settle_record(tmp_path, 3e-9, 5e-9, high_droop=-0.005, low_droop=0.04)
+    figures = settle.measure(tmp_path)
+    assert figures["rail_high_droop_mv"] == pytest.approx(5, rel=1e-3)
+    assert figures["rail_low_droop_mv"] == pytest.approx(40, rel=1e-3)
+    settle_record(tmp_path, 3e-9, 5e-9, high_droop=0.04, low_droop=0.005)
+    figures = settle.measure(tmp_path)
+    assert figures["rail_high_droop_mv"] == pytest.approx(40, rel=1e-3)
+    assert figures["rail_low_droop_mv"] == pytest.approx(5, rel=1e-3)
+
+
+def test_settle_rail_droop_takes_a_kick_inside_the_settled_cycle(tmp_path):
+    settle_record(tmp_path, 3e-9, 5e-9, kicks=((120e-9, 0.05), (170e-9, -0.02)))
+    figures = settle.measure(tmp_path)
+    assert figures["rail_high_droop_mv"] == pytest.approx(50, rel=1e-3)
+    assert figures["rail_low_droop_mv"] == pytest.approx(60, rel=1e-3)
 
 
 def test_settle_takes_the_lower_vcmx_dip_in_either_order(tmp_path):
@@ -151,7 +191,23 @@ def test_settle_fails_without_both_polarities(tmp_path):
     voutd = [0.5] * len(time)
     write(tmp_path / "settle.txt", time, {"clk": clk, "en": [VDD] * len(time), "vdd": [VDD] * len(time),
                                           "voutd": voutd, "top_p": [1.0] * len(time), "top_n": [1.0] * len(time),
-                                          "vcmx": [1.0] * len(time)})
+                                          "vcmx": [1.0] * len(time), "rail_high": [1.66] * len(time),
+                                          "rail_low": [0.14] * len(time)})
+    with pytest.raises(transient.MeasureError):
+        settle.measure(tmp_path)
+
+
+def test_settle_fails_without_a_rail_or_a_whole_cycle(tmp_path):
+    settle_record(tmp_path, 3e-9, 5e-9)
+    lines = (tmp_path / "settle.txt").read_text().splitlines()
+    lines[0] = lines[0].replace("rail_low", "rail_mid")
+    (tmp_path / "settle.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(waves.WaveError):
+        settle.measure(tmp_path)
+    print("a record that starts 20 ns before the first stretched hold holds no whole cycle")
+    settle_record(tmp_path, 3e-9, 5e-9)
+    lines = (tmp_path / "settle.txt").read_text().splitlines()
+    (tmp_path / "settle.txt").write_text("\n".join(lines[:1] + lines[2301:]) + "\n")
     with pytest.raises(transient.MeasureError):
         settle.measure(tmp_path)
 

@@ -31,7 +31,7 @@ def long_holds(time, clock, threshold):
 
 def measure(folder):
     """Settling time of each stretched hold phase, by the sign of its held value."""
-    names = ["clk", "en", "vdd", "voutd", "top_p", "top_n", "vcmx"]
+    names = ["clk", "en", "vdd", "voutd", "top_p", "top_n", "vcmx", "rail_high", "rail_low"]
     time, wave = waves.read(pathlib.Path(folder) / "settle.txt", names)
     threshold = wave["vdd"][0] / 2
     figures = {}
@@ -64,7 +64,34 @@ def measure(folder):
     if not enable:
         raise transient.MeasureError("en never rises")
     figures["vcmx_min_mv"] = transient.least_after(time, wave["vcmx"], enable[0]) * 1e3
+
+    # phase rails: mean and peak-to-peak droop over the last whole clk cycle before the first stretched hold
+    start, end = settled_cycle(time, wave["clk"], threshold)
+    for rail in ("rail_high", "rail_low"):
+        low, high, mean = rail_span(time, wave[rail], start, end)
+        print(f"settle: {rail} from {low:.4f} V to {high:.4f} V over {start * 1e9:.1f} to {end * 1e9:.1f} ns",
+              file=sys.stderr)
+        figures[f"{rail}_mean_v"] = mean
+        figures[f"{rail}_droop_mv"] = (high - low) * 1e3
     return figures
+
+
+def settled_cycle(time, clock, threshold):
+    """(start, end) of the last clk cycle, rise to rise, that ends before the first stretched hold begins."""
+    holds = long_holds(time, clock, threshold)
+    if not holds:
+        raise transient.MeasureError("no stretched hold")
+    rises = [rise for rise in transient.crossings(time, clock, threshold, "rise") if rise < holds[0][0]]
+    if len(rises) < 2:
+        raise transient.MeasureError("no whole clk cycle before the first stretched hold")
+    return rises[-2], rises[-1]
+
+
+def rail_span(time, values, start, end):
+    """Lowest, highest and mean value from start to end."""
+    inside = [value for instant, value in zip(time, values) if start <= instant <= end]
+    inside += [transient.value_at(time, values, start), transient.value_at(time, values, end)]
+    return min(inside), max(inside), transient.mean_over(time, values, start, end)
 
 
 def main(argv):
