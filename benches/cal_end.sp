@@ -66,7 +66,7 @@ set columns = ( vdd )
 * A variable's name takes in a following dot, so the dots lead the device names.
 foreach switch xsample_p xsample_n xtop_p xtop_n xflip_p xflip_n
   set prefix = "@m.xth.$switch"
-  foreach device .xs .xin .xground .xpgate_keep .xoff .xcascode
+  foreach device .xs .xin .xground .xpgate_keep .xoff .xcascode .xpgate_pass .xpull_keep
     save $prefix$device$nmos_vgs $prefix$device$nmos_vds
     set columns = ( $columns $prefix$device$nmos_vgs $prefix$device$nmos_vds )
   end

@@ -1,8 +1,8 @@
 * LAHSH bootstrapped switch
 
 * Internal nodes: g switch gate, ct and cb boost capacitor top and bottom, gp gate of the top
-* transfer PMOS, middle and discharge the inner and outer ends of the gate discharge path. While
-* on, g = in + about 0.73 vdd.
+* transfer PMOS, pull the node between the two devices of its turn-off pull-up, middle and
+* discharge the inner and outer ends of the gate discharge path. While on, g = in + about 0.73 vdd.
 * The phases swing about 0.14 V inside the rails (lahsh_clkgen), so that no device here sees the
 * whole supply while the switch is off.
 .subckt lahsh_bootstrap in out phi phi_b vdd vss
@@ -26,11 +26,17 @@ xtop g gp ct ct sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.
 * gate of xtop: ct while off, cb while on
 * The pull-up to ct is released by g itself, so no phase edge races another for gp. No device
 * here ends at vdd or vss: in can sit near 0 V (vcmx while the bias starts), and cb rests at the
-* low phase level, about 0.14 V.
+* low phase level, about 0.14 V. At turn-off phi's falling edge pulls gp towards phi_b through
+* xpgate_up and xpgate_pass, so xtop lets go of g at once; once g has fallen xpgate_pass is off
+* and gp's off level comes from ct alone, with no path from ct into the phase rail. At turn-on
+* phi's rising edge releases xpgate_up and starts xpull_keep, which takes pull to cb before phi_b
+* falls: left floating at the high phase level, pull stood 1.78 V above phi_b at ss_cold.
 xpgate_top gp g ct ct sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull-up, released as g rises
 xpgate_down gp phi_b cb vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ starts the turn-on, 3x xpgate_top
 xpgate_keep gp phi cb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ with xpgate_down a gate from gp to cb while on, pulls gp to cb where phi_b is too high for the PMOS
-xpgate_up gp phi phi_b vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turns xtop off at turn-off, so xoff discharges g and not the boost capacitor
+xpgate_up pull phi phi_b vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turns xtop off at turn-off, so xoff discharges g and not the boost capacitor; 93 uA at |Vgs| 1.5 V (gm/ID table, tt)
+xpgate_pass gp g pull vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ on while g is high; 84 uA at Vgs 1.0 V (gm/ID table, tt), near the 93 uA of xpgate_up; w=2 loaded g and raised Ron by 0.6 ohm at ss_hot
+xpull_keep pull phi cb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 84 uA at Vgs 1.0 V (gm/ID table, tt) moves pull (about 3 fF) by 1.5 V in about 0.05 ns
 
 * switch gate discharge, cascoded and current-limited
 * The resistor keeps discharge near vdd - Vth while g falls. Straight into phi xoff would see

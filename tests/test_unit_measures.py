@@ -385,8 +385,8 @@ STRESS_VDD = 1.8
 # vth of the BSIM4 probe near vds = 0.3 V is 0.44 to 0.49 V, so the gate falling from 1 V in 0.1 ns
 # crosses it 51 to 56 ps after the fall starts
 TOP_CROSSING = 0.054e-9
-STRESS_DEVICES = ("xs", "xin", "xground", "xpgate_keep", "xoff", "xcascode", "xcharge", "xtop", "xpgate_down", "xpgate_up",
-                  "xpgate_top")
+STRESS_DEVICES = ("xs", "xin", "xground", "xpgate_keep", "xoff", "xcascode", "xpgate_pass", "xpull_keep", "xcharge",
+                  "xtop", "xpgate_down", "xpgate_up", "xpgate_top")
 
 
 def stress_expected(params):
@@ -448,7 +448,7 @@ def test_stress_margins_boosts_and_order(tmp_path, params):
     outcome = run_case(tmp_path, "unit_bootstrap_stress", params)
     figures = passed(outcome)
     expected, worst = stress_expected(params)
-    assert len(expected) == 12 + 66
+    assert len(expected) == 12 + 78
     for name, value in expected.items():
         tolerance = 0.02 if name == "bottom_plate_margin_ns" else 1e-3 if "fraction" in name else 0.05
         assert figures[name] == pytest.approx(value, abs=tolerance), name

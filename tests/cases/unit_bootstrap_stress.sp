@@ -66,6 +66,8 @@ xground 0 0 0 0 probe_n
 xpgate_keep 0 0 0 0 probe_n mid={sample_xpgate_keep_mid}
 xoff 0 0 0 0 probe_n
 xcascode 0 0 0 0 probe_n
+xpgate_pass 0 0 0 0 probe_n
+xpull_keep 0 0 0 0 probe_n
 xcharge 0 0 0 0 probe_p fall={sample_xcharge_fall}
 xtop 0 0 0 0 probe_p
 xpgate_down 0 0 0 0 probe_p
@@ -85,6 +87,8 @@ xground 0 0 0 0 probe_n rise={top_xground_rise}
 xpgate_keep 0 0 0 0 probe_n
 xoff 0 0 0 0 probe_n
 xcascode 0 0 0 0 probe_n
+xpgate_pass 0 0 0 0 probe_n
+xpull_keep 0 0 0 0 probe_n
 xcharge 0 0 0 0 probe_p
 xtop 0 0 0 0 probe_p
 xpgate_down 0 0 0 0 probe_p fall={top_xpgate_down_fall}
@@ -104,6 +108,8 @@ xground 0 0 0 0 probe_n
 xpgate_keep 0 0 0 0 probe_n
 xoff 0 0 0 0 probe_n fall={flip_xoff_fall} rise={flip_xoff_rise}
 xcascode 0 0 0 0 probe_n
+xpgate_pass 0 0 0 0 probe_n
+xpull_keep 0 0 0 0 probe_n
 xcharge 0 0 0 0 probe_p gate={flip_xcharge_gate} mid={flip_xcharge_mid}
 xtop 0 0 0 0 probe_p
 xpgate_down 0 0 0 0 probe_p
