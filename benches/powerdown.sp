@@ -76,7 +76,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(en) v(vdd) i(vsupply) i(vref_meter) v(iref) v(xth.vcmx) v(xth.top_p) v(xth.top_n)
-save v(xth.xclock.rail_high) v(xth.xclock.rail_low) v(voutp) v(voutn)
+save v(xth.xclock.rail_high) v(xth.xclock.rail_low) v(xth.phi1e) v(voutp) v(voutn) v(xth.top_n)
+save @m.xth.xclock.xkeep_mid1.msky130_fd_pr__nfet_01v8[id]
 
 * device voltages of every bootstrapped switch
 set nmos_vgs = ".msky130_fd_pr__nfet_01v8[vgs]"
@@ -87,7 +88,7 @@ set columns = ( vdd )
 * A variable's name takes in a following dot, so the dots lead the device names.
 foreach switch xsample_p xsample_n xtop_p xtop_n xflip_p xflip_n
   set prefix = "@m.xth.$switch"
-  foreach device .xs .xin .xground .xpgate_keep .xoff .xcascode
+  foreach device .xs .xin .xground .xpgate_keep .xoff .xcascode .xpgate_pass .xpull_keep
     save $prefix$device$nmos_vgs $prefix$device$nmos_vds
     set columns = ( $columns $prefix$device$nmos_vgs $prefix$device$nmos_vds )
   end
@@ -109,7 +110,8 @@ let rail_high = v(xth.xclock.rail_high)
 let rail_low = v(xth.xclock.rail_low)
 let top_p = v(xth.top_p)
 let voutp = v(voutp)
-wrdata powerdown.txt clk en vdd idd reference_current vcmx rail_high rail_low top_p voutp
+let phi1e = v(xth.phi1e)
+wrdata powerdown.txt clk en vdd idd reference_current vcmx rail_high rail_low phi1e top_p voutp
 wrdata stress.txt $columns
 
 * operating point with en low: the sources at their values at 0, reference off
@@ -118,6 +120,16 @@ op
 echo "powerdown: operating point done"
 let vdd = v(vdd)
 wrdata stress_op.txt $columns
+let idd = -i(vsupply)
+let keeper = @m.xth.xclock.xkeep_mid1.msky130_fd_pr__nfet_01v8[id]
+let rail_high = v(xth.xclock.rail_high)
+let rail_low = v(xth.xclock.rail_low)
+let vcmx = v(xth.vcmx)
+let top_p = v(xth.top_p)
+let top_n = v(xth.top_n)
+let voutp = v(voutp)
+let voutn = v(voutn)
+wrdata power_op.txt idd keeper rail_high rail_low vcmx top_p top_n voutp voutn
 
 * the same with 10 uA left on into iref
 alter iref_left dc = 10u
@@ -126,6 +138,7 @@ op
 echo "powerdown: operating point done"
 let reference_current = i(vref_meter)
 let reference_pin = v(iref)
-wrdata reference_op.txt reference_current reference_pin
+let idd = -i(vsupply)
+wrdata reference_op.txt reference_current reference_pin idd
 .endc
 .end

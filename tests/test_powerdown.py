@@ -1,5 +1,6 @@
 """Power-down measurement tests"""
 
+import math
 import pathlib
 import sys
 
@@ -49,11 +50,34 @@ def current(instant, running, stopped):
     return stopped if CLK_STOP <= instant < CLK_START else running
 
 
-def main_record(path, running=3e-6, stopped=0.2e-6, en=enabled, clk=clock):
+def rails(instant, high_tau, low_tau, high_spike, low_spike):
+    """Rails at 1.65 and 0.15 V enabled, at 1.70 and 0.35 V with en low, each with a 4 ns spike
+    (instant, volts) while en is low, and back from the keeper levels with time constants after en
+    returns."""
+    if EN_RISE <= instant < EN_FALL:
+        return 1.65, 0.15
+    if instant >= EN_RETURN:
+        since = instant - EN_RETURN
+        return 1.65 + 0.05 * math.exp(-since / high_tau), 0.15 + 0.2 * math.exp(-since / low_tau)
+    return 1.70 + dip(instant, *high_spike), 0.35 - dip(instant, *low_spike)
+
+
+def phase(instant, delay):
+    """phi1e high in the enabled track phases before en falls, and from delay after en returns."""
+    if EN_RISE <= instant < EN_FALL:
+        return VDD if (instant % 100e-9) < 50e-9 else 0.0
+    return VDD if instant >= EN_RETURN + delay else 0.0
+
+
+def main_record(path, running=3e-6, stopped=0.2e-6, en=enabled, clk=clock, high_tau=10e-9, low_tau=20e-9,
+                high_spike=(2000e-9, 0.02), low_spike=(3000e-9, 0.05), delay=25e-9):
     time = grid()
+    levels = [rails(t, high_tau, low_tau, high_spike, low_spike) for t in time]
     write(path / "powerdown.txt", time, {
         "clk": [clk(t) for t in time], "en": [VDD if en(t) else 0.0 for t in time],
-        "vdd": [VDD] * len(time), "idd": [current(t, running, stopped) for t in time]})
+        "vdd": [VDD] * len(time), "idd": [current(t, running, stopped) for t in time],
+        "rail_high": [high for high, _ in levels], "rail_low": [low for _, low in levels],
+        "phi1e": [phase(t, delay) for t in time]})
 
 
 def dip(instant, at, depth):
@@ -92,7 +116,8 @@ def full_record(path, first_dips=((700e-9, 0.65), (1430e-9, 0.5), (3600e-9, 0.55
     stress_record(path, first_dips, second_dips)
     point_record(path, "stress_op.txt", {"vdd": VDD, f"{FIRST}[vgs]": 0.3, f"{FIRST}[vds]": op_vds,
                                          f"{SECOND}[vgs]": -0.2, f"{SECOND}[vds]": 0.1})
-    point_record(path, "reference_op.txt", {"reference_current": 10e-6, "reference_pin": 0.75})
+    point_record(path, "power_op.txt", {"idd": 20e-9, "keeper": 3e-9, "rail_high": 1.63, "rail_low": 0.37})
+    point_record(path, "reference_op.txt", {"reference_current": 10e-6, "reference_pin": 0.75, "idd": 25e-9})
     log_record(path, [CONVERGED, []])
 
 
@@ -119,6 +144,53 @@ def test_stress_in_each_window(tmp_path):
     assert figures["stress_op_mv"] == pytest.approx(300, abs=0.1)
     assert figures["iref_left_on_ua"] == pytest.approx(10, rel=1e-6)
     assert figures["iref_left_on_v"] == pytest.approx(0.75, rel=1e-6)
+    assert figures["idd_iref_left_on_ua"] == pytest.approx(0.025, rel=1e-6)
+
+
+def test_operating_point_figures(tmp_path):
+    print("20 nA from vdd, 3 nA in the keeper, rails at 1.63 and 0.37 V")
+    full_record(tmp_path)
+    figures = powerdown.measure(tmp_path)
+    assert figures["idd_op_ua"] == pytest.approx(0.02, rel=1e-6)
+    assert figures["keeper_op_na"] == pytest.approx(3, rel=1e-6)
+    assert (figures["rail_high_op_v"], figures["rail_low_op_v"]) == pytest.approx((1.63, 0.37), rel=1e-6)
+
+
+def test_rails_while_en_is_low(tmp_path):
+    print("rail spikes of 20 and 50 mV towards the supply while en is low, then 50 and 10 mV")
+    full_record(tmp_path)
+    figures = powerdown.measure(tmp_path)
+    assert figures["rail_high_off_v"] == pytest.approx(1.72, abs=1e-6)
+    assert figures["rail_low_off_v"] == pytest.approx(0.30, abs=1e-6)
+    main_record(tmp_path, high_spike=(3000e-9, 0.05), low_spike=(2000e-9, 0.01))
+    figures = powerdown.measure(tmp_path)
+    assert figures["rail_high_off_v"] == pytest.approx(1.75, abs=1e-6)
+    assert figures["rail_low_off_v"] == pytest.approx(0.34, abs=1e-6)
+
+
+def test_rails_settle_and_phi1e_waits(tmp_path):
+    print("rails back with 10 and 20 ns time constants, in either order, phi1e 25 ns after en")
+    full_record(tmp_path)
+    figures = powerdown.measure(tmp_path)
+    # en crosses half the supply half a grid step before EN_RETURN
+    slow = 20 * math.log(0.2 / 5e-3) + 0.5
+    assert figures["rail_settle_ns"] == pytest.approx(slow, abs=0.3)
+    assert figures["phi1e_delay_ns"] == pytest.approx(25, abs=0.5)
+    main_record(tmp_path, high_tau=40e-9, low_tau=10e-9, delay=60e-9)
+    figures = powerdown.measure(tmp_path)
+    assert figures["rail_settle_ns"] == pytest.approx(40 * math.log(0.05 / 5e-3) + 0.5, abs=0.3)
+    assert figures["phi1e_delay_ns"] == pytest.approx(60, abs=0.5)
+
+
+def test_rails_that_never_settle_or_phi1e_that_never_rises_fail(tmp_path):
+    full_record(tmp_path)
+    print("a rail time constant of 1 us, then phi1e held low after en returns")
+    main_record(tmp_path, low_tau=1e-6)
+    with pytest.raises(transient.MeasureError):
+        powerdown.measure(tmp_path)
+    main_record(tmp_path, delay=2e-6)
+    with pytest.raises(transient.MeasureError):
+        powerdown.measure(tmp_path)
 
 
 def test_stress_takes_the_worst_device_in_either_order(tmp_path):
@@ -174,7 +246,7 @@ def test_clock_that_never_stops_fails(tmp_path):
 
 def test_missing_or_garbled_files_fail(tmp_path):
     full_record(tmp_path)
-    for name in ("stress_op.txt", "reference_op.txt", "stress.txt", "run.log", "powerdown.txt"):
+    for name in ("stress_op.txt", "power_op.txt", "reference_op.txt", "stress.txt", "run.log", "powerdown.txt"):
         print(f"without {name}")
         saved = tmp_path.joinpath(name).read_text()
         tmp_path.joinpath(name).unlink()

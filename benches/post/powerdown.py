@@ -16,6 +16,8 @@ MIN_WINDOW = 500e-9    # shortest current window
 ENTRY_BEFORE = 5e-9    # entry window, before en falls
 ENTRY_AFTER = 100e-9   # entry window, after en falls
 MIN_STOP = 1e-6        # shortest clk stop while en is low
+RAIL_BAND = 5e-3       # rails settled within this of their level at the end of the record
+RAIL_QUIET = 500e-9    # shortest record after the rails settle
 OP_START = "powerdown: operating point"
 OP_DONE = "powerdown: operating point done"
 
@@ -59,6 +61,33 @@ def mean_current(time, current, label, start, stop):
     return mean * 1e6
 
 
+def rail_extremes(time, high, low, start, stop):
+    """Highest rail_high and lowest rail_low from start to stop, in V."""
+    inside = [k for k, instant in enumerate(time) if start <= instant <= stop]
+    if not inside:
+        raise transient.MeasureError(f"no samples from {start * 1e9:.1f} to {stop * 1e9:.1f} ns")
+    return max(high[k] for k in inside), min(low[k] for k in inside)
+
+
+def rail_settling(time, high, low, rise):
+    """Time from en rising until both rails stay within RAIL_BAND of their final levels, in ns."""
+    settled = max(transient.settling_time(time, rail, rise, time[-1], rail[-1], RAIL_BAND) for rail in (high, low))
+    if time[-1] - (rise + settled) < RAIL_QUIET:
+        raise transient.MeasureError(f"the rails settle {settled * 1e9:.1f} ns after en rises, "
+                                     f"too near the end of the record")
+    print(f"powerdown: rails within {RAIL_BAND * 1e3:.0f} mV {settled * 1e9:.1f} ns after en rises",
+          file=sys.stderr)
+    return settled * 1e9
+
+
+def first_rise_after(time, values, threshold, instant, label):
+    """Delay from instant to the first rise of values through threshold, in ns."""
+    rise = next((edge for edge in transient.crossings(time, values, threshold, "rise") if edge > instant), None)
+    if rise is None:
+        raise transient.MeasureError(f"{label} never rises after {instant * 1e9:.1f} ns")
+    return (rise - instant) * 1e9
+
+
 def operating_points(log):
     """Check that each operating point section of the log converged; returns how many there are."""
     path = pathlib.Path(log)
@@ -90,9 +119,10 @@ def operating_points(log):
 
 
 def measure(folder, cell=None):
-    """Supply current with en low, stress in three windows and in the operating point, the reference left on."""
+    """Supply current and rails with en low, stress in three windows and in the operating point, the
+    rails and phi1e after en rises, and the reference left on."""
     folder = pathlib.Path(folder)
-    names = ["clk", "en", "vdd", "idd"]
+    names = ["clk", "en", "vdd", "idd", "rail_high", "rail_low", "phi1e"]
     time, wave = waves.read(folder / "powerdown.txt", names)
     threshold = wave["vdd"][0] / 2
     fall, rise = enable_edges(time, wave["en"], threshold)
@@ -102,6 +132,10 @@ def measure(folder, cell=None):
         "idd_off_stopped_ua": mean_current(time, wave["idd"], "en low, clk stopped", stop_start + SETTLE,
                                            stop_end - EDGE_GUARD),
     }
+    figures["rail_high_off_v"], figures["rail_low_off_v"] = rail_extremes(
+        time, wave["rail_high"], wave["rail_low"], fall + ENTRY_AFTER, rise)
+    figures["rail_settle_ns"] = rail_settling(time, wave["rail_high"], wave["rail_low"], rise)
+    figures["phi1e_delay_ns"] = first_rise_after(time, wave["phi1e"], threshold, rise, "phi1e")
     windows = {
         "stress_entry_mv": (fall - ENTRY_BEFORE, fall + ENTRY_AFTER),
         "stress_off_mv": (fall + ENTRY_AFTER, rise),
@@ -111,9 +145,15 @@ def measure(folder, cell=None):
     if operating_points(folder / "run.log") != 2:
         raise transient.MeasureError("the log does not hold the two operating points")
     figures["stress_op_mv"] = stress.measure_point(folder / "stress_op.txt", cell=cell)
-    reference = waves.read_point(folder / "reference_op.txt", ["reference_current", "reference_pin"])
+    point = waves.read_point(folder / "power_op.txt", ["idd", "keeper", "rail_high", "rail_low"])
+    figures["idd_op_ua"] = point["idd"] * 1e6
+    figures["keeper_op_na"] = point["keeper"] * 1e9
+    figures["rail_high_op_v"] = point["rail_high"]
+    figures["rail_low_op_v"] = point["rail_low"]
+    reference = waves.read_point(folder / "reference_op.txt", ["reference_current", "reference_pin", "idd"])
     figures["iref_left_on_ua"] = reference["reference_current"] * 1e6
     figures["iref_left_on_v"] = reference["reference_pin"]
+    figures["idd_iref_left_on_ua"] = reference["idd"] * 1e6
     return figures
 
 
