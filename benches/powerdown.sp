@@ -2,9 +2,10 @@ Power-down entry, power-down and exit of the track-and-hold
 * Controls as lahsh_cal drives them around en, trim fixed at mid-code and no search: enabled at
 * 10 ns, preset, rst and cal end just after rising clk edges, then full-scale levels of
 * alternating sign. en falls at 1425 ns, in a track phase, and cal, rst and preset rise with it.
-* clk runs to 2500 ns and stops low; it starts again at 3500 ns, en rises at 3525 ns, and the
-* start-up runs with cal and rst high and preset high for ten cycles, to 4600 ns. Then an
-* operating point with en low, and one more with the reference left on.
+* clk runs to 2500 ns and stops low. A reference is left on into iref from 3450 to 4050 ns. clk
+* starts again at 4100 ns, en rises at 4125 ns, and the start-up runs with cal and rst high and
+* preset high for ten cycles, to 5200 ns. The transient's own operating point at 0 is the
+* operating point with en low.
 .include $ROOT/cells/lahsh_th.spice
 
 * supply; the macro alone draws from vdd
@@ -14,8 +15,8 @@ vground vss 0 0
 
 * reference from the chip around the macro, off while en is low, on its own supply
 vref_supply ref_supply 0 {vdd}
-iref_source ref_supply ref_out pwl(0 0 10n 0 20n 10u 1425n 10u 1435n 0 3525n 0 3535n 10u)
-iref_left ref_supply ref_out dc 0
+iref_source ref_supply ref_out pwl(0 0 10n 0 20n 10u 1425n 10u 1435n 0 4125n 0 4135n 10u)
+iref_left ref_supply ref_out pwl(0 0 3450n 0 3460n 10u 4040n 10u 4050n 0)
 vref_meter ref_out iref 0
 
 * common-mode reference
@@ -27,11 +28,11 @@ xload_p voutp vss sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2
 xload_n voutn vss sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2
 
 * enable
-ven en_source 0 pwl(0 0 10n 0 10.1n {vdd} 1425n {vdd} 1425.1n 0 3525n 0 3525.1n {vdd})
+ven en_source 0 pwl(0 0 10n 0 10.1n {vdd} 1425n {vdd} 1425.1n 0 4125n 0 4125.1n {vdd})
 ren en_source en 1k
 
 * calibration controls: high while en is low, as lahsh_cal clears them
-vpreset preset_source 0 pwl(0 {vdd} 400.3n {vdd} 400.4n 0 1425n 0 1425.1n {vdd} 4500.3n {vdd} 4500.4n 0)
+vpreset preset_source 0 pwl(0 {vdd} 400.3n {vdd} 400.4n 0 1425n 0 1425.1n {vdd} 5100.3n {vdd} 5100.4n 0)
 rpreset preset_source preset 1k
 vrst rst_source 0 pwl(0 {vdd} 500.3n {vdd} 500.4n 0 1425n 0 1425.1n {vdd})
 rrst rst_source rst 1k
@@ -53,9 +54,9 @@ rtrim0 trim_low trim0 1k
 * latch output into a flip-flop input of lahsh_cal, about 8 fF; a resistive load would draw from vdd
 xcmp_load cmp vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 
-* clock: 25 cycles, stopped low from 2500 to 3500 ns, then 11 cycles
+* clock: 25 cycles, stopped low from 2500 to 4100 ns, then 11 cycles
 vclk_run clk_run 0 pulse(0 {vdd} 0 0.1n 0.1n 49.9n 100n 25)
-vclk_restart clk_source clk_run pulse(0 {vdd} 3500n 0.1n 0.1n 49.9n 100n 11)
+vclk_restart clk_source clk_run pulse(0 {vdd} 4100n 0.1n 0.1n 49.9n 100n 11)
 rclk clk_source clk 50
 
 * input: levels alternate every cycle, moving 10 ns into each hold
@@ -67,16 +68,19 @@ rinn vinn_source vinn 50
 * the macro
 xth vinp vinn voutp voutn vcm iref clk en cal rst strobe preset trim5 trim4 trim3 trim2 trim1 trim0 cmp vdd vss lahsh_th
 
-* The latch's set-reset pair holds either state with clk and strobe low; the operating point
-* with en low takes one, as the transient does, and not the balanced point between them.
-.nodeset v(xth.xlatch.q)=0
+* The latch's set-reset pair holds either state with clk and strobe low. A nodeset is lost in
+* gmin stepping, and the operating point then lands on the balanced point between the two states,
+* where the pair draws tens of uA (157 uA at ff_cold). The initial condition pins one state while
+* the transient's operating point is solved, and the post script checks that it held.
+.ic v(xth.xlatch.q)=0 v(xth.xlatch.q_b)={vdd}
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(en) v(vdd) i(vsupply) i(vref_meter) v(iref) v(xth.vcmx) v(xth.top_p) v(xth.top_n)
-save v(xth.xclock.rail_high) v(xth.xclock.rail_low) v(xth.phi1e) v(voutp) v(voutn) v(xth.top_n)
+save v(xth.xlatch.q) v(xth.xlatch.q_b)
+save v(xth.xclock.rail_high) v(xth.xclock.rail_low) v(xth.phi1e) v(voutp) v(voutn)
 save @m.xth.xclock.xkeep_mid1.msky130_fd_pr__nfet_01v8[id]
 
 * device voltages of every bootstrapped switch
@@ -98,47 +102,28 @@ foreach switch xsample_p xsample_n xtop_p xtop_n xflip_p xflip_n
   end
 end
 
-* transient through entry, power-down and exit
-tran 0.1n 4600n 0 0.2n
+* transient through entry, power-down and exit; its operating point at 0 has en low
+echo "powerdown: operating point with en low"
+tran 0.1n 5200n 0 0.2n
+echo "powerdown: operating point done"
 let clk = v(clk)
 let en = v(en)
 let vdd = v(vdd)
 let idd = -i(vsupply)
 let reference_current = i(vref_meter)
+let reference_pin = v(iref)
 let vcmx = v(xth.vcmx)
 let rail_high = v(xth.xclock.rail_high)
 let rail_low = v(xth.xclock.rail_low)
-let top_p = v(xth.top_p)
-let voutp = v(voutp)
-let phi1e = v(xth.phi1e)
-wrdata powerdown.txt clk en vdd idd reference_current vcmx rail_high rail_low phi1e top_p voutp
-wrdata stress.txt $columns
-
-* operating point with en low: the sources at their values at 0, reference off
-echo "powerdown: operating point with en low"
-op
-echo "powerdown: operating point done"
-let vdd = v(vdd)
-wrdata stress_op.txt $columns
-let idd = -i(vsupply)
 let keeper = @m.xth.xclock.xkeep_mid1.msky130_fd_pr__nfet_01v8[id]
-let rail_high = v(xth.xclock.rail_high)
-let rail_low = v(xth.xclock.rail_low)
-let vcmx = v(xth.vcmx)
+let latch_q = v(xth.xlatch.q)
+let latch_q_b = v(xth.xlatch.q_b)
 let top_p = v(xth.top_p)
 let top_n = v(xth.top_n)
 let voutp = v(voutp)
 let voutn = v(voutn)
-wrdata power_op.txt idd keeper rail_high rail_low vcmx top_p top_n voutp voutn
-
-* the same with 10 uA left on into iref
-alter iref_left dc = 10u
-echo "powerdown: operating point with the reference left on"
-op
-echo "powerdown: operating point done"
-let reference_current = i(vref_meter)
-let reference_pin = v(iref)
-let idd = -i(vsupply)
-wrdata reference_op.txt reference_current reference_pin idd
+let phi1e = v(xth.phi1e)
+wrdata powerdown.txt clk en vdd idd reference_current reference_pin vcmx rail_high rail_low keeper latch_q latch_q_b phi1e top_p top_n voutp voutn
+wrdata stress.txt $columns
 .endc
 .end

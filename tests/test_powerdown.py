@@ -14,9 +14,10 @@ from records import write  # noqa: E402
 
 VDD = 1.8
 STEP = 1e-9
-END = 4600e-9
-EN_RISE, EN_FALL, EN_RETURN = 10e-9, 1425e-9, 3525e-9
-CLK_STOP, CLK_START = 2500e-9, 3500e-9
+END = 5200e-9
+EN_RISE, EN_FALL, EN_RETURN = 10e-9, 1425e-9, 4125e-9
+CLK_STOP, CLK_START = 2500e-9, 4100e-9
+LEFT_ON, LEFT_OFF = 3450e-9, 4050e-9
 FIRST = "@m.xth.xsample_p.xs.msky130_fd_pr__nfet_01v8"
 SECOND = "@m.xth.xtop_p.xcharge.msky130_fd_pr__pfet_01v8"
 CONVERGED = ["Note: Starting dynamic gmin stepping", "Warning: Dynamic gmin stepping failed",
@@ -38,16 +39,34 @@ def clock(instant):
     return VDD if (instant % 100e-9) < 50e-9 else 0.0
 
 
-def current(instant, running, stopped):
-    """500 uA enabled; with en low a 40 uA tail for 300 ns, then running or stopped, and a -50 uA kick
-    in the 2 ns around the clk edge that ends the stop."""
+def left_on(instant, start=LEFT_ON, end=LEFT_OFF):
+    return start <= instant < end
+
+
+def current(instant, running, stopped, left):
+    """20 nA in the operating point, 500 uA enabled; with en low a 40 uA tail for 300 ns, then
+    running, stopped or with the reference left on, and a -50 uA kick in the 2 ns around the clk
+    edge that ends the stop."""
+    if instant < EN_RISE:
+        return 20e-9
     if enabled(instant):
         return 500e-6
     if instant < EN_FALL + 300e-9:
         return 40e-6
     if abs(instant - CLK_START) <= 1e-9:
         return -50e-6
+    if left_on(instant):
+        return left
     return stopped if CLK_STOP <= instant < CLK_START else running
+
+
+def reference(instant, left):
+    """(current, pin volts): 10 uA at 0.6 V enabled, left amperes at 0.75 V while left on, else none."""
+    if enabled(instant):
+        return 10e-6, 0.6
+    if left_on(instant):
+        return left, 0.75
+    return 0.0, 0.0
 
 
 def rails(instant, high_tau, low_tau, high_spike, low_spike):
@@ -69,14 +88,20 @@ def phase(instant, delay):
     return VDD if instant >= EN_RETURN + delay else 0.0
 
 
-def main_record(path, running=3e-6, stopped=0.2e-6, en=enabled, clk=clock, high_tau=10e-9, low_tau=20e-9,
-                high_spike=(2000e-9, 0.02), low_spike=(3000e-9, 0.05), delay=25e-9):
+def main_record(path, running=3e-6, stopped=0.2e-6, left=0.3e-6, reference_left=9e-6, en=enabled, clk=clock,
+                high_tau=10e-9, low_tau=20e-9, high_spike=(2000e-9, 0.02), low_spike=(3000e-9, 0.05), delay=25e-9,
+                latch=(0.0, VDD)):
     time = grid()
     levels = [rails(t, high_tau, low_tau, high_spike, low_spike) for t in time]
+    references = [reference(t, reference_left) for t in time]
     write(path / "powerdown.txt", time, {
         "clk": [clk(t) for t in time], "en": [VDD if en(t) else 0.0 for t in time],
-        "vdd": [VDD] * len(time), "idd": [current(t, running, stopped) for t in time],
+        "vdd": [VDD] * len(time), "idd": [current(t, running, stopped, left) for t in time],
+        "reference_current": [amperes for amperes, _ in references],
+        "reference_pin": [volts for _, volts in references],
         "rail_high": [high for high, _ in levels], "rail_low": [low for _, low in levels],
+        "keeper": [3e-9] * len(time),
+        "latch_q": [latch[0]] * len(time), "latch_q_b": [latch[1]] * len(time),
         "phi1e": [phase(t, delay) for t in time]})
 
 
@@ -95,13 +120,6 @@ def stress_record(path, first_dips, second_dips):
     write(path / "stress.txt", time, columns)
 
 
-def point_record(path, name, columns):
-    """One operating point as wrdata writes it: a scale column first."""
-    names = list(columns)
-    path.joinpath(name).write_text(" ".join(["scale"] + names) + "\n"
-                                   + " ".join(f"{columns[key]:.9e}" for key in [names[0]] + names) + "\n")
-
-
 def log_record(path, sections):
     lines = ["Circuit: power-down"]
     for section in sections:
@@ -109,51 +127,76 @@ def log_record(path, sections):
     path.joinpath("run.log").write_text("\n".join(lines) + "\n")
 
 
-def full_record(path, first_dips=((700e-9, 0.65), (1430e-9, 0.5), (3600e-9, 0.55)),
-                second_dips=((3000e-9, 0.4),), op_vds=1.5):
-    """Every file of a run: margins 100 mV at entry, 200 mV off, 50 mV at exit, 300 mV in the op."""
+def full_record(path, first_dips=((0.0, 0.3), (700e-9, 0.65), (1430e-9, 0.5), (4200e-9, 0.55)),
+                second_dips=((3000e-9, 0.4),)):
+    """Every file of a run: margins 300 mV in the operating point, 100 mV at entry, 200 mV off and
+    50 mV at exit."""
     main_record(path)
     stress_record(path, first_dips, second_dips)
-    point_record(path, "stress_op.txt", {"vdd": VDD, f"{FIRST}[vgs]": 0.3, f"{FIRST}[vds]": op_vds,
-                                         f"{SECOND}[vgs]": -0.2, f"{SECOND}[vds]": 0.1})
-    point_record(path, "power_op.txt", {"idd": 20e-9, "keeper": 3e-9, "rail_high": 1.63, "rail_low": 0.37})
-    point_record(path, "reference_op.txt", {"reference_current": 10e-6, "reference_pin": 0.75, "idd": 25e-9})
-    log_record(path, [CONVERGED, []])
+    log_record(path, [CONVERGED])
 
 
 def test_currents_in_each_window(tmp_path):
-    print("3 uA with clk running, 0.2 uA stopped, a 40 uA tail after en falls")
+    print("3 uA with clk running, 0.2 uA stopped, 0.3 uA with the reference left on, a 40 uA tail after en falls")
     full_record(tmp_path)
     figures = powerdown.measure(tmp_path)
     print(figures)
     assert figures["idd_off_running_ua"] == pytest.approx(3.0, rel=1e-3)
     assert figures["idd_off_stopped_ua"] == pytest.approx(0.2, rel=1e-3)
-    main_record(tmp_path, running=0.2e-6, stopped=3e-6)
+    assert figures["idd_iref_left_on_ua"] == pytest.approx(0.3, rel=1e-3)
+    main_record(tmp_path, running=0.2e-6, stopped=3e-6, left=0.1e-6)
     figures = powerdown.measure(tmp_path)
     assert figures["idd_off_running_ua"] == pytest.approx(0.2, rel=1e-3)
     assert figures["idd_off_stopped_ua"] == pytest.approx(3.0, rel=1e-3)
+    assert figures["idd_iref_left_on_ua"] == pytest.approx(0.1, rel=1e-3)
+
+
+def test_reference_left_on(tmp_path):
+    print("9 uA into iref at 0.75 V while left on")
+    full_record(tmp_path)
+    figures = powerdown.measure(tmp_path)
+    assert figures["iref_left_on_ua"] == pytest.approx(9, rel=1e-3)
+    assert figures["iref_left_on_v"] == pytest.approx(0.75, rel=1e-3)
+
+
+def test_reference_left_on_outside_the_clock_stop_fails(tmp_path):
+    full_record(tmp_path)
+    for start, end in ((3450e-9, 4300e-9), (2700e-9, 3300e-9), (0.0, 0.0)):
+        print(f"reference left on from {start * 1e9:.0f} to {end * 1e9:.0f} ns")
+        main_record(tmp_path)
+        time = grid()
+        records = {name: values for name, values in zip(["clk", "en"], [[clock(t) for t in time],
+                                                                         [VDD if enabled(t) else 0.0 for t in time]])}
+        write(tmp_path / "powerdown.txt", time, {
+            **records, "vdd": [VDD] * len(time),
+            "idd": [current(t, 3e-6, 0.2e-6, 0.3e-6) for t in time],
+            "reference_current": [10e-6 if enabled(t) or left_on(t, start, end) else 0.0 for t in time],
+            "reference_pin": [0.7] * len(time),
+            "rail_high": [rails(t, 10e-9, 20e-9, (2000e-9, 0.0), (3000e-9, 0.0))[0] for t in time],
+            "rail_low": [rails(t, 10e-9, 20e-9, (2000e-9, 0.0), (3000e-9, 0.0))[1] for t in time],
+            "keeper": [3e-9] * len(time), "latch_q": [0.0] * len(time), "latch_q_b": [VDD] * len(time),
+            "phi1e": [phase(t, 25e-9) for t in time]})
+        with pytest.raises(transient.MeasureError):
+            powerdown.measure(tmp_path)
 
 
 def test_stress_in_each_window(tmp_path):
-    print("dips of 100 mV at entry, 200 mV off, 50 mV at exit, and -50 mV before en falls")
+    print("dips of 300 mV in the operating point, 100 mV at entry, 200 mV off, 50 mV at exit, -50 mV before en falls")
     full_record(tmp_path)
     figures = powerdown.measure(tmp_path)
+    assert figures["stress_op_mv"] == pytest.approx(300, abs=0.1)
     assert figures["stress_entry_mv"] == pytest.approx(100, abs=0.1)
     assert figures["stress_off_mv"] == pytest.approx(200, abs=0.1)
     assert figures["stress_exit_mv"] == pytest.approx(50, abs=0.1)
-    assert figures["stress_op_mv"] == pytest.approx(300, abs=0.1)
-    assert figures["iref_left_on_ua"] == pytest.approx(10, rel=1e-6)
-    assert figures["iref_left_on_v"] == pytest.approx(0.75, rel=1e-6)
-    assert figures["idd_iref_left_on_ua"] == pytest.approx(0.025, rel=1e-6)
 
 
 def test_operating_point_figures(tmp_path):
-    print("20 nA from vdd, 3 nA in the keeper, rails at 1.63 and 0.37 V")
+    print("20 nA from vdd, 3 nA in the keeper, rails at 1.70 and 0.35 V")
     full_record(tmp_path)
     figures = powerdown.measure(tmp_path)
     assert figures["idd_op_ua"] == pytest.approx(0.02, rel=1e-6)
     assert figures["keeper_op_na"] == pytest.approx(3, rel=1e-6)
-    assert (figures["rail_high_op_v"], figures["rail_low_op_v"]) == pytest.approx((1.63, 0.37), rel=1e-6)
+    assert (figures["rail_high_op_v"], figures["rail_low_op_v"]) == pytest.approx((1.70, 0.35), rel=1e-6)
 
 
 def test_rails_while_en_is_low(tmp_path):
@@ -211,13 +254,28 @@ def test_operating_point_that_fell_back_fails(tmp_path):
                    ["Warning: Dynamic gmin stepping failed", "Warning: True gmin stepping failed",
                     "Warning: source stepping failed"]):
         print(f"operating point log: {failed[-1]}")
-        log_record(tmp_path, [failed, []])
+        log_record(tmp_path, [failed])
         with pytest.raises(transient.MeasureError):
             powerdown.measure(tmp_path)
-    log_record(tmp_path, [CONVERGED])
+    print("two operating points, then none, then one that never ends")
+    log_record(tmp_path, [CONVERGED, CONVERGED])
+    with pytest.raises(transient.MeasureError):
+        powerdown.measure(tmp_path)
+    log_record(tmp_path, [])
     with pytest.raises(transient.MeasureError):
         powerdown.measure(tmp_path)
     tmp_path.joinpath("run.log").write_text("powerdown: operating point with en low\nNote: Starting source stepping\n")
+    with pytest.raises(transient.MeasureError):
+        powerdown.measure(tmp_path)
+
+
+def test_operating_point_with_a_balanced_latch_fails(tmp_path):
+    full_record(tmp_path)
+    print("latch at 0.86 V on both sides, then with en high at the start")
+    main_record(tmp_path, latch=(0.86, 0.86))
+    with pytest.raises(transient.MeasureError):
+        powerdown.measure(tmp_path)
+    main_record(tmp_path, en=lambda t: t < EN_FALL or t >= EN_RETURN)
     with pytest.raises(transient.MeasureError):
         powerdown.measure(tmp_path)
 
@@ -246,21 +304,20 @@ def test_clock_that_never_stops_fails(tmp_path):
 
 def test_missing_or_garbled_files_fail(tmp_path):
     full_record(tmp_path)
-    for name in ("stress_op.txt", "power_op.txt", "reference_op.txt", "stress.txt", "run.log", "powerdown.txt"):
+    for name in ("stress.txt", "run.log", "powerdown.txt"):
         print(f"without {name}")
         saved = tmp_path.joinpath(name).read_text()
         tmp_path.joinpath(name).unlink()
         with pytest.raises((waves.WaveError, transient.MeasureError)):
             powerdown.measure(tmp_path)
         tmp_path.joinpath(name).write_text(saved)
-    print("operating point with two rows, then with a garbled value")
-    saved = tmp_path.joinpath("stress_op.txt").read_text()
-    tmp_path.joinpath("stress_op.txt").write_text(saved + saved.splitlines()[1] + "\n")
-    with pytest.raises(waves.WaveError):
-        powerdown.measure(tmp_path)
-    tmp_path.joinpath("stress_op.txt").write_text(saved.replace("e+00", "e+0x", 1))
-    with pytest.raises(waves.WaveError):
-        powerdown.measure(tmp_path)
+    print("a garbled value in each record")
+    for name in ("stress.txt", "powerdown.txt"):
+        saved = tmp_path.joinpath(name).read_text()
+        tmp_path.joinpath(name).write_text(saved.replace("e+00", "e+0x", 1))
+        with pytest.raises(waves.WaveError):
+            powerdown.measure(tmp_path)
+        tmp_path.joinpath(name).write_text(saved)
 
 
 def test_stress_window_outside_the_record_fails(tmp_path):
@@ -270,4 +327,10 @@ def test_stress_window_outside_the_record_fails(tmp_path):
     assert figures == pytest.approx({"entry": 100, "late": 600}, abs=0.1)
     assert stress.measure(tmp_path)["stress_margin_mv"] == pytest.approx(100, abs=0.1)
     with pytest.raises(transient.MeasureError):
-        stress.measure(tmp_path, windows={"late": (4000e-9, 5000e-9)})
+        stress.measure(tmp_path, windows={"late": (5000e-9, 6000e-9)})
+
+
+def test_stress_at_the_first_point(tmp_path):
+    print("a 300 mV rise at 0 and a deeper one later: the first point alone counts")
+    stress_record(tmp_path, ((0.0, 0.3), (1430e-9, 0.5)), ())
+    assert stress.measure_first(tmp_path) == pytest.approx(300, abs=0.1)

@@ -11,7 +11,9 @@ else:
 
 CELL = pathlib.Path(__file__).resolve().parents[2] / "cells" / "lahsh_bootstrap.spice"
 SETTLE = 400e-9        # from en falling or clk stopping to the start of a current window
-EDGE_GUARD = 5e-9      # from the end of the stopped window to the clk edge that restarts it
+EDGE_GUARD = 5e-9      # from the end of a window to the next edge of clk or of the reference
+REFERENCE_SETTLE = 50e-9  # from a reference left on to the start of its window
+REFERENCE_ON = 5e-6    # a reference above this is on, in A
 MIN_WINDOW = 500e-9    # shortest current window
 ENTRY_BEFORE = 5e-9    # entry window, before en falls
 ENTRY_AFTER = 100e-9   # entry window, after en falls
@@ -88,8 +90,23 @@ def first_rise_after(time, values, threshold, instant, label):
     return (rise - instant) * 1e9
 
 
-def operating_points(log):
-    """Check that each operating point section of the log converged; returns how many there are."""
+def reference_left_on(time, reference, stop_start, stop_end):
+    """(start, end) of the one stretch in which a reference flows into iref during the clk stop."""
+    rises = [edge for edge in transient.crossings(time, reference, REFERENCE_ON, "rise")
+             if stop_start < edge < stop_end]
+    falls = [edge for edge in transient.crossings(time, reference, REFERENCE_ON, "fall")
+             if stop_start < edge < stop_end]
+    if len(rises) != 1 or len(falls) != 1 or falls[0] < rises[0]:
+        raise transient.MeasureError(f"{len(rises)} rises and {len(falls)} falls of a reference left on "
+                                     f"during the clk stop, expected one of each")
+    if rises[0] < stop_start + SETTLE + MIN_WINDOW:
+        raise transient.MeasureError(f"a reference is left on {(rises[0] - stop_start) * 1e9:.1f} ns after "
+                                     f"clk stops, too soon for the window before it")
+    return rises[0], falls[0]
+
+
+def operating_point(log):
+    """Check that the operating point section of the log converged."""
     path = pathlib.Path(log)
     if not path.is_file():
         raise transient.MeasureError(f"{path}: no such file")
@@ -107,31 +124,50 @@ def operating_points(log):
             current.append(text)
     if current is not None:
         raise transient.MeasureError(f"{path}: an operating point never finished")
-    for number, section in enumerate(sections, start=1):
-        stepping = [text for text in section if "stepping" in text.lower()]
-        failed = [text for text in section if "transient op" in text.lower() or text.lower().startswith("error")]
-        if stepping and "failed" in stepping[-1].lower():
-            failed.append(stepping[-1])
-        if failed:
-            raise transient.MeasureError(f"operating point {number} did not converge: {failed[0]}")
-    print(f"powerdown: {len(sections)} operating points converged", file=sys.stderr)
-    return len(sections)
+    if len(sections) != 1:
+        raise transient.MeasureError(f"{path}: {len(sections)} operating points, expected one")
+    section = sections[0]
+    stepping = [text for text in section if "stepping" in text.lower()]
+    failed = [text for text in section if "transient op" in text.lower() or text.lower().startswith("error")]
+    if stepping and "failed" in stepping[-1].lower():
+        failed.append(stepping[-1])
+    if failed:
+        raise transient.MeasureError(f"the operating point did not converge: {failed[0]}")
+    print("powerdown: operating point converged", file=sys.stderr)
+
+
+def first_point(time, wave, threshold):
+    """Figures of the record's first point, the operating point with en low and the latch resolved."""
+    if wave["en"][0] > threshold:
+        raise transient.MeasureError("en is high in the operating point")
+    if abs(wave["latch_q"][0] - wave["latch_q_b"][0]) < threshold:
+        raise transient.MeasureError(f"the latch sits at {wave['latch_q'][0]:.3f} and {wave['latch_q_b'][0]:.3f} V "
+                                     f"in the operating point, not in either state")
+    print(f"powerdown: operating point at {time[0] * 1e9:.1f} ns", file=sys.stderr)
+    return {"idd_op_ua": wave["idd"][0] * 1e6, "keeper_op_na": wave["keeper"][0] * 1e9,
+            "rail_high_op_v": wave["rail_high"][0], "rail_low_op_v": wave["rail_low"][0]}
 
 
 def measure(folder, cell=None):
     """Supply current and rails with en low, stress in three windows and in the operating point, the
-    rails and phi1e after en rises, and the reference left on."""
+    rails and phi1e after en rises, and a reference left on."""
     folder = pathlib.Path(folder)
-    names = ["clk", "en", "vdd", "idd", "rail_high", "rail_low", "phi1e"]
+    names = ["clk", "en", "vdd", "idd", "reference_current", "reference_pin", "rail_high", "rail_low", "keeper",
+             "latch_q", "latch_q_b", "phi1e"]
     time, wave = waves.read(folder / "powerdown.txt", names)
     threshold = wave["vdd"][0] / 2
+    operating_point(folder / "run.log")
+    figures = first_point(time, wave, threshold)
     fall, rise = enable_edges(time, wave["en"], threshold)
     stop_start, stop_end = clock_stop(time, wave["clk"], threshold, fall, rise)
-    figures = {
-        "idd_off_running_ua": mean_current(time, wave["idd"], "en low, clk running", fall + SETTLE, stop_start),
-        "idd_off_stopped_ua": mean_current(time, wave["idd"], "en low, clk stopped", stop_start + SETTLE,
-                                           stop_end - EDGE_GUARD),
-    }
+    left_start, left_end = reference_left_on(time, wave["reference_current"], stop_start, stop_end)
+    figures["idd_off_running_ua"] = mean_current(time, wave["idd"], "en low, clk running", fall + SETTLE, stop_start)
+    figures["idd_off_stopped_ua"] = mean_current(time, wave["idd"], "en low, clk stopped", stop_start + SETTLE,
+                                                 left_start - EDGE_GUARD)
+    window = (left_start + REFERENCE_SETTLE, left_end - EDGE_GUARD)
+    figures["iref_left_on_ua"] = mean_current(time, wave["reference_current"], "reference left on, iref", *window)
+    figures["iref_left_on_v"] = transient.mean_over(time, wave["reference_pin"], *window)
+    figures["idd_iref_left_on_ua"] = mean_current(time, wave["idd"], "reference left on, vdd", *window)
     figures["rail_high_off_v"], figures["rail_low_off_v"] = rail_extremes(
         time, wave["rail_high"], wave["rail_low"], fall + ENTRY_AFTER, rise)
     figures["rail_settle_ns"] = rail_settling(time, wave["rail_high"], wave["rail_low"], rise)
@@ -142,18 +178,7 @@ def measure(folder, cell=None):
         "stress_exit_mv": (rise, time[-1]),
     }
     figures.update(stress.measure(folder, cell=cell, windows=windows))
-    if operating_points(folder / "run.log") != 2:
-        raise transient.MeasureError("the log does not hold the two operating points")
-    figures["stress_op_mv"] = stress.measure_point(folder / "stress_op.txt", cell=cell)
-    point = waves.read_point(folder / "power_op.txt", ["idd", "keeper", "rail_high", "rail_low"])
-    figures["idd_op_ua"] = point["idd"] * 1e6
-    figures["keeper_op_na"] = point["keeper"] * 1e9
-    figures["rail_high_op_v"] = point["rail_high"]
-    figures["rail_low_op_v"] = point["rail_low"]
-    reference = waves.read_point(folder / "reference_op.txt", ["reference_current", "reference_pin", "idd"])
-    figures["iref_left_on_ua"] = reference["reference_current"] * 1e6
-    figures["iref_left_on_v"] = reference["reference_pin"]
-    figures["idd_iref_left_on_ua"] = reference["idd"] * 1e6
+    figures["stress_op_mv"] = stress.measure_first(folder, cell=cell)
     return figures
 
 

@@ -90,15 +90,16 @@ def measure(folder, cell=None, subcircuit="lahsh_bootstrap", windows=None):
     return figures
 
 
-def measure_point(path, cell=None, subcircuit="lahsh_bootstrap"):
-    """Least margin in an operating point record of the same columns, in mV."""
+def measure_first(folder, cell=None, subcircuit="lahsh_bootstrap"):
+    """Least margin at the record's first point, the transient's operating point, in mV."""
+    path = pathlib.Path(folder) / "stress.txt"
     names = devices(waves.names(path))
     if cell is not None:
         check_coverage(names, transistors(cell, subcircuit))
     columns = ["vdd"] + [f"{name}[{kind}]" for name in names for kind in ("vgs", "vds")]
-    point = waves.read_point(path, columns)
-    margin, worst = least_margin(names, [0.0], {name: [value] for name, value in point.items()})
-    print(f"stress: operating point, least margin on {worst[0]}", file=sys.stderr)
+    time, wave = waves.read(path, columns)
+    margin, worst = least_margin(names, time[:1], {name: values[:1] for name, values in wave.items()})
+    print(f"stress: operating point at {time[0] * 1e9:.1f} ns, least margin on {worst[0]}", file=sys.stderr)
     return margin * 1e3
 
 

@@ -68,32 +68,6 @@ def read(path, names, complex_values=False):
     return scale, values
 
 
-def read_point(path, names):
-    """Read an operating point written by wrdata: one row, its first column the plot's scale."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise WaveError(f"{path}: no such file")
-    lines = [line for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) != 2:
-        raise WaveError(f"{path}: {len(lines) - 1} data rows, expected one")
-    header, fields = lines[0].split(), lines[1].split()
-    if len(fields) != len(header):
-        raise WaveError(f"{path}:2: {len(fields)} fields, expected {len(header)}")
-    columns = {}
-    for index, name in enumerate(header[1:]):
-        columns.setdefault(name.lower(), 1 + index)
-    missing = [name for name in names if name.lower() not in columns]
-    if missing:
-        raise WaveError(f"{path}: no column for {', '.join(missing)}")
-    try:
-        row = [float(field) for field in fields]
-    except ValueError as error:
-        raise WaveError(f"{path}:2: {error}") from None
-    if not all(math.isfinite(value) for value in row):
-        raise WaveError(f"{path}:2: value not finite")
-    return {name: row[columns[name.lower()]] for name in names}
-
-
 def report(label, compute, errors=()):
     """Print each figure that compute returns as "name = value"; on a read or measure error, say why and return 1."""
     try:
