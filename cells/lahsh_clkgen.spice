@@ -127,13 +127,15 @@ xrail_low rail_low rail_bottom vss sky130_fd_pr__res_high_po_0p69 l=2 $ about 1.
 xrail_bottom rail_bottom en_t vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ about 50 ohm, moves rail_low about 5 mV
 
 * rail keeper, diode-connected devices from vdd to vss
-* Wide short end devices and three long middle ones: with the divider open the ends take about
-* 0.1 to 0.35 V each and the middle the rest, so rail_high rests near vdd - 0.1 V and rail_low
-* near 0.35 V at tt. Enabled, the middle devices see 0.5 V each and carry well under 1 nA.
+* With the divider open every device here runs in weak inversion on picoamperes, and each rail
+* rests where the drivers' leakage meets a wide end diode, a diode drop inside its supply: 1.70 and
+* 0.33 V at tt, 1.46 and 0.35 V at ss_cold, in the operating point with en low (powerdown). Right
+* after entry the decoupling holds the rails near the divider's levels. Enabled, the middle devices
+* see 0.5 V each and carry well under 1 nA.
 xkeep_high rail_high rail_high vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ wide, so rail_high stays near vdd
-xkeep_mid1 rail_high rail_high rail_keep1 vss sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long, sets the few nA of the keeper
-xkeep_mid2 rail_keep1 rail_keep1 rail_keep2 vss sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long, sets the few nA of the keeper
-xkeep_mid3 rail_keep2 rail_keep2 rail_low vss sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long, sets the few nA of the keeper
+xkeep_mid1 rail_high rail_high rail_keep1 vss sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long, keeps the keeper's own current at picoamperes
+xkeep_mid2 rail_keep1 rail_keep1 rail_keep2 vss sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long, keeps the keeper's own current at picoamperes
+xkeep_mid3 rail_keep2 rail_keep2 rail_low vss sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long, keeps the keeper's own current at picoamperes
 xkeep_low rail_low rail_low vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide, so rail_low stays a few hundred mV above vss
 xdecouple_high rail_high vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF, supplies the phase edges
 xdecouple_low rail_low vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF, takes the charge of six switch gates
