@@ -426,9 +426,15 @@ committed.
    * - Last bias settled within 2 mV after en (vcmx)
      - 389 ns
      - ``bias_startup``
-   * - Bias, OTA and trim DAC supply current with en low
-     - 2.7 nA
-     - ``bias_startup``
+   * - Macro supply current with en low and clk stopped, reference off
+     - 0.043 uA (0.059 uA at ff_cold, 0.054 uA with clk running), from
+       ``powerdown`` at the four corners, schematic, 2026-12-25
+     - ``powerdown``
+   * - iref pin with a 10 uA reference left on while en is low
+     - 10 uA into the reference diode at 0.753 V (0.747 to 0.785 V), none
+       from vdd, from ``powerdown`` at the four corners, schematic,
+       2026-12-25
+     - ``powerdown``
    * - Trim DAC step, and its differential range
      - 0.497 uA, -15.9 to +15.4 uA
      - ``trimdac_step``

@@ -680,3 +680,140 @@ Enable timing
 Simulator arguments
    ngspice lowers the case of a d_cosim model's ``sim_args``, so the
    compiled Icarus image is named in lower case under ``build/rtl``.
+
+Power-down
+----------
+
+With en low the macro draws only leakage from vdd. ``lahsh_bias`` clamps
+every bias node, ``lahsh_clkgen`` opens its phase-rail divider and stops its
+clock, delay line and quiet charger, and ``lahsh_cal`` holds cal, rst and
+preset high. Every bootstrapped switch is then off, with its phases inside
+the supply.
+
+================== ============================================================
+Part               State with en low
+================== ============================================================
+Sampling switches  off: the calibration request holds phi1s at the low rail
+Top-plate switches off: en_b holds phi1e at the low rail, one gate ahead of
+                   the calibration request, so phi1e never rises at entry
+Flip switches      off: the calibration request holds phi2f at the low rail
+Output reset       on (phir follows rst in calibration), voutp tied to voutn
+CMFB               preset on, so the outputs sit on vcm and cmfb on cmfb_ref;
+                   the phi2 switches are closed and the phi1 switches open
+Top plates         floating on the off switches, leaking to vcmx: 0.38 V
+                   2 us after entry at tt, 0 V in the operating point
+Outputs            0.900 V, on vcm through the preset switches
+Bias               vbp, vcasp, trim_bias and refp clamped to vdd; nref, vtail,
+                   vbn, vcasn, cmfb_ref, refn and vcmx clamped to vss; the
+                   reference diode stays on the iref pin
+Phase rails        divider open at both ends and in the middle, rails held
+                   by the keeper
+Clock              clk gated at the input NAND, generator at rest in its hold
+                   state (phi2 high, phi1 low)
+Offset latch       latch_clk low, the set-reset pair keeps its last state
+================== ============================================================
+
+Phase rails
+   en low opens xrail_top, xrail_cut and xrail_bottom. A diode stack from
+   vdd to vss then keeps the rails: a wide PMOS diode to rail_high, three
+   long NMOS diodes to rail_low and a wide NMOS diode to vss. It carries
+   picoamperes (20 pA at tt), so each rail rests where the phase drivers'
+   leakage meets an end diode. In the operating point with en low rail_high
+   stands 64 to 243 mV below vdd and rail_low 0.29 to 0.42 V above vss over
+   the corners and crossings below. Right after
+   entry the decoupling holds the rails near the divider's levels (1.63 and
+   0.37 V at tt). The keeper's current is part of every current figure
+   below. The low rail stays above its enabled level (0.18 V mean in
+   ``settle`` at tt), so a boost capacitor charged in power-down holds less
+   than in operation and no switch is over-boosted at exit.
+
+Start-up on en rising
+   en_t closes the divider within a few ns, and the rails return from the
+   keeper levels with the divider's time constant. The clock and phi1e wait
+   for en_ready, about 20 ns of RC behind en. phi1e then rises into the
+   calibration state, which holds the top-plate switches on at vcmx while
+   ``lahsh_bias`` and ``lahsh_cal`` start, and releases phi1e to the clock
+   only when the search ends, 68 cycles (6.8 us) after en at the earliest.
+   The rails are within 5 mV of their levels 31 to 53 ns after en, so they
+   and the boost capacitors, which recharge in 5 to 15 ns, have settled long
+   before that release. At the rise of phi1e the low rail is still about
+   15 mV above its level (tt), which only lowers the top-plate boost. The
+   first turn-off after calibration is the ``cal_end`` bench's.
+
+Operating point with en low
+   A nodeset on the offset latch is lost in gmin stepping, and the
+   operating point then lands on the set-reset pair's balanced point, which
+   draws 21 uA at ss_hot and 157 uA at ff_cold and moves the rails. The
+   ``powerdown`` bench takes the transient's own operating point at 0, with
+   en low and the latch pinned to a state by an initial condition, and its
+   post script fails if the latch is not in one of its two states there.
+
+Figures
+   ``benches/powerdown.sp`` (bench ``powerdown``, post script
+   ``benches/post/powerdown.py``) enters power-down from operation in a
+   track phase, runs clk for 1 us with en low, stops it for 1.6 us, leaves a
+   10 uA reference on into iref for 0.6 us of that stop, and starts up again
+   with the controls that ``lahsh_cal`` gives. The reference comes from its
+   own supply and is off while en is low, except in that stretch. Every
+   current is a mean over at least 0.5 us. Rows of the project in
+   ``signoff/lahsh.toml``: the current with clk stopped at most 1 uA, and
+   every stress margin at least 0 mV. Runs of 2026-12-25, schematic, at the
+   sign-off corners:
+
+   ============================== ======= ======= ======= =======
+   Figure                         tt      ss_cold ss_hot  ff_cold
+   ============================== ======= ======= ======= =======
+   vdd current, clk stopped, uA   0.0427  0.0025  0.0491  0.0588
+   vdd current, clk running, uA   0.0542  0.0085  0.0611  0.0715
+   stress margin at entry, mV     155.5   151.4   154.6   157.7
+   stress margin with en low, mV  361.6   325.1   335.7   390.8
+   stress margin at exit, mV      136.3   127.4   126.6   146.4
+   stress margin, op, mV          330.7   345.6   285.6   376.0
+   rails with en low, V           1.630   1.542   1.546   1.717
+                                  0.372   0.336   0.347   0.400
+   rails in the op, V             1.703   1.462   1.636   1.763
+                                  0.331   0.346   0.286   0.376
+   rails settled after en, ns     41.1    47.4    53.5    31.6
+   phi1e high after en, ns        24.9    31.6    34.1    18.0
+   ============================== ======= ======= ======= =======
+
+   The rails with en low are the highest rail_high and the lowest rail_low
+   from 100 ns after entry to en rising. The keeper carries 0.020, 0.003,
+   0.048 and 0.009 nA in the op.
+
+   The same bench once at each crossing of ``crossings/lahsh.toml``
+   (``signoff sim crossings/lahsh.toml powerdown --corner CROSSING``, runs of
+   2026-12-25, schematic):
+
+   ============================== ======== ======== ======== ========= ========
+   Figure                         ss 1.9 V ff 1.7 V ss low C ff high C ff 1.9 V
+                                  -10 C    70 C     1.7 V    1.9 V     70 C
+   ============================== ======== ======== ======== ========= ========
+   vdd current, clk stopped, uA   0.0042   1.341    0.0026   0.0547    2.150
+   vdd current, clk running, uA   0.0118   1.380    0.0110   0.0665    2.295
+   stress margin at entry, mV     168.1    145.5    144.2    166.2     161.9
+   stress margin with en low, mV  368.3    379.1    345.6    370.6     423.3
+   stress margin at exit, mV      143.5    131.0    131.8    141.7     148.1
+   stress margin, op, mV          361.5    395.0    345.6    376.0     417.1
+   rails in the op, V             1.657    1.590    1.462    1.763     1.776
+                                  0.362    0.398    0.346    0.376     0.421
+   rails settled after en, ns     48.3     35.6     31.1     49.8      35.2
+   ============================== ======== ======== ======== ========= ========
+
+   The columns are ss_cold_high_supply, ff_hot_low_supply,
+   ss_cold_passives_low, ff_cold_passives_high and ff_hot_high_supply.
+   Every stress margin holds. The current misses 1 uA in both hot fast
+   crossings, with 1.34 uA at 1.7 V and 2.15 uA at 1.9 V. That is
+   subthreshold leakage spread over the macro. The largest single path
+   seen in the operating point at ff_hot_low_supply runs from the low rail
+   through cb and xin of each top-plate switch into vcmx, which the bias
+   clamps to 0 V while the switch gate rests at the low rail (0.40 V): about
+   0.22 uA a switch, taken by xoff_vcmx. Those two misses are listed and not
+   mended. The row is judged at the sign-off corners, where the worst is
+   0.059 uA (ff_cold).
+
+Reference left on
+   A reference left on while en is low flows through the reference diode
+   to vss and not from vdd. With 10 uA the iref pin sits at 0.753 V at tt
+   (0.747 to 0.785 V at the sign-off corners), and the vdd current stays at
+   0.041 uA (tt), 0.058 uA at ff_cold.

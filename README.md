@@ -209,7 +209,7 @@ and the design failures met while building are in the [Design notes](doc/design_
 | vcm | input | 0.9 V | common-mode reference |
 | iref | input | 10 uA | current into the pin |
 | clk | input | 10 MHz | high tracks, low holds |
-| en | input | digital | low powers down and clears the search |
+| en | input | digital | low powers the macro down and clears the search: every switch but the output reset open, phases inside the supply, bias off, outputs on vcm; 0.043 uA from vdd at tt with clk stopped, 0.059 uA at worst (`powerdown` at the four corners, schematic, 2026-12-25) |
 | cal, rst, strobe, preset, trim[5:0] | input | digital | from `lahsh_cal` |
 | cmp | output | digital | latch decision to `lahsh_cal` |
 
