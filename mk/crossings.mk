@@ -3,7 +3,7 @@
 CROSSINGS_CONFIG := crossings/lahsh.toml
 CROSSINGS_BUILD := build/crossings
 CROSSINGS_JOBS ?= 2
-CROSSINGS_SIGNOFF_BENCHES := settle ota_ac hold_loop cmfb_loop booster_loop
+CROSSINGS_SIGNOFF_BENCHES := settle ota_ac hold_loop cmfb_loop booster_loop powerdown
 CROSSINGS_UNIT_BENCHES := $(sort $(basename $(notdir $(wildcard benches/unit/*.sp))))
 
 # The corner list is read only when a crossings target runs.
