@@ -43,7 +43,7 @@ def left_on(instant, start=LEFT_ON, end=LEFT_OFF):
     return start <= instant < end
 
 
-def current(instant, running, stopped, left):
+def current(instant, running, stopped, left, window=(LEFT_ON, LEFT_OFF)):
     """20 nA in the operating point, 500 uA enabled; with en low a 40 uA tail for 300 ns, then
     running, stopped or with the reference left on, and a -50 uA kick in the 2 ns around the clk
     edge that ends the stop."""
@@ -55,16 +55,16 @@ def current(instant, running, stopped, left):
         return 40e-6
     if abs(instant - CLK_START) <= 1e-9:
         return -50e-6
-    if left_on(instant):
+    if left_on(instant, *window):
         return left
     return stopped if CLK_STOP <= instant < CLK_START else running
 
 
-def reference(instant, left):
+def reference(instant, left, window=(LEFT_ON, LEFT_OFF)):
     """(current, pin volts): 10 uA at 0.6 V enabled, left amperes at 0.75 V while left on, else none."""
     if enabled(instant):
         return 10e-6, 0.6
-    if left_on(instant):
+    if left_on(instant, *window):
         return left, 0.75
     return 0.0, 0.0
 
@@ -90,13 +90,13 @@ def phase(instant, delay):
 
 def main_record(path, running=3e-6, stopped=0.2e-6, left=0.3e-6, reference_left=9e-6, en=enabled, clk=clock,
                 high_tau=10e-9, low_tau=20e-9, high_spike=(2000e-9, 0.02), low_spike=(3000e-9, 0.05), delay=25e-9,
-                latch=(0.0, VDD)):
+                latch=(0.0, VDD), window=(LEFT_ON, LEFT_OFF)):
     time = grid()
     levels = [rails(t, high_tau, low_tau, high_spike, low_spike) for t in time]
-    references = [reference(t, reference_left) for t in time]
+    references = [reference(t, reference_left, window) for t in time]
     write(path / "powerdown.txt", time, {
         "clk": [clk(t) for t in time], "en": [VDD if en(t) else 0.0 for t in time],
-        "vdd": [VDD] * len(time), "idd": [current(t, running, stopped, left) for t in time],
+        "vdd": [VDD] * len(time), "idd": [current(t, running, stopped, left, window) for t in time],
         "reference_current": [amperes for amperes, _ in references],
         "reference_pin": [volts for _, volts in references],
         "rail_high": [high for high, _ in levels], "rail_low": [low for _, low in levels],
@@ -161,21 +161,9 @@ def test_reference_left_on(tmp_path):
 
 def test_reference_left_on_outside_the_clock_stop_fails(tmp_path):
     full_record(tmp_path)
-    for start, end in ((3450e-9, 4300e-9), (2700e-9, 3300e-9), (0.0, 0.0)):
-        print(f"reference left on from {start * 1e9:.0f} to {end * 1e9:.0f} ns")
-        main_record(tmp_path)
-        time = grid()
-        records = {name: values for name, values in zip(["clk", "en"], [[clock(t) for t in time],
-                                                                         [VDD if enabled(t) else 0.0 for t in time]])}
-        write(tmp_path / "powerdown.txt", time, {
-            **records, "vdd": [VDD] * len(time),
-            "idd": [current(t, 3e-6, 0.2e-6, 0.3e-6) for t in time],
-            "reference_current": [10e-6 if enabled(t) or left_on(t, start, end) else 0.0 for t in time],
-            "reference_pin": [0.7] * len(time),
-            "rail_high": [rails(t, 10e-9, 20e-9, (2000e-9, 0.0), (3000e-9, 0.0))[0] for t in time],
-            "rail_low": [rails(t, 10e-9, 20e-9, (2000e-9, 0.0), (3000e-9, 0.0))[1] for t in time],
-            "keeper": [3e-9] * len(time), "latch_q": [0.0] * len(time), "latch_q_b": [VDD] * len(time),
-            "phi1e": [phase(t, 25e-9) for t in time]})
+    for window in ((3450e-9, 4300e-9), (2700e-9, 3300e-9), (0.0, 0.0)):
+        print(f"reference left on from {window[0] * 1e9:.0f} to {window[1] * 1e9:.0f} ns")
+        main_record(tmp_path, window=window)
         with pytest.raises(transient.MeasureError):
             powerdown.measure(tmp_path)
 
