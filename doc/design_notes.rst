@@ -803,13 +803,12 @@ Figures
    The columns are ss_cold_high_supply, ff_hot_low_supply,
    ss_cold_passives_low, ff_cold_passives_high and ff_hot_high_supply.
    Every stress margin holds. The current misses 1 uA in both hot fast
-   crossings, with 1.34 uA at 1.7 V and 2.15 uA at 1.9 V. That is
-   subthreshold leakage spread over the macro. The largest single path
-   seen in the operating point at ff_hot_low_supply runs from the low rail
+   crossings, with 1.34 uA at 1.7 V and 2.15 uA at 1.9 V. One path found
+   in the operating point at ff_hot_low_supply runs from the low rail
    through cb and xin of each top-plate switch into vcmx, which the bias
    clamps to 0 V while the switch gate rests at the low rail (0.40 V): about
-   0.22 uA a switch, taken by xoff_vcmx. Those two misses are listed and not
-   mended. The row is judged at the sign-off corners, where the worst is
+   0.22 uA a switch, taken by xoff_vcmx. The rest was not broken down. Those
+   two misses are listed and not mended. The row is judged at the sign-off corners, where the worst is
    0.059 uA (ff_cold).
 
 Reference left on
