@@ -51,11 +51,11 @@ xri vtail vcmx tail_copy vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 p
 
 * vbn stack: sink replica under its cascode, refn between them
 xrs_n refn vbn vss vss sky130_fd_pr__nfet_01v8 W=3.2 L=2 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ sink density, 10 uA gm/ID 8.5, same Vds as the sinks
-xrc_n vbn vcasn refn vss sky130_fd_pr__nfet_01v8 W=0.6 L=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ N booster cascode density
+xrc_n vbn vcasn refn vss sky130_fd_pr__nfet_01v8 W=0.6 L=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ refn = vcasn - Vgs, 0.28 to 0.37 V over the corners (th_run), the sinks' Vds
 
 * cmfb_ref stack: CMFB-unit replica under its cascode
 xcs_n cmfb_copy cmfb_ref vss vss sky130_fd_pr__nfet_01v8 W=1.6 L=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ CMFB unit of the OTA, 10 uA gm/ID 8, same Vds as the sinks
-xcc_n cmfb_ref vcasn cmfb_copy vss sky130_fd_pr__nfet_01v8 W=0.6 L=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ N booster cascode density
+xcc_n cmfb_ref vcasn cmfb_copy vss sky130_fd_pr__nfet_01v8 W=0.6 L=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ as xrc_n, so cmfb_copy sits at refn
 
 * input common mode
 xd_vcmx vcmx vcmx vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 20 uA, gm/ID 3.7, vcmx 1.03 to 1.18 V over the corners leaves the tail 80 mV of margin
