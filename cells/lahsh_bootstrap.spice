@@ -8,7 +8,7 @@
 .subckt lahsh_bootstrap in out phi phi_b vdd vss
 
 * main switch
-xs in g out vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ Ron 32 to 35 ohm tt, 41 ohm ss_cold, below the 50 ohm input target
+xs in g out vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ Ron over full scale at most 35.4 ohm tt, 41.5 ss_cold, 51.3 ss_hot, 19.4 ff_cold (bootstrap_ron); ss_hot is 1.3 ohm over the 50 ohm input budget
 
 * input to capacitor bottom while on
 xin in g cb vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ cb follows in within 1 ns

@@ -440,9 +440,14 @@ Bootstrapped switch stress
    the README.
 
 Input switch resistance at ss_hot
-   With the boost at 0.73 vdd, ``bootstrap_ron`` gives 44.4 to 50.1 ohm over
-   0.65 to 1.15 V at ss_hot, at the 50 ohm planning figure, and 32.0 to
-   35.0 ohm at tt. The planning figure is no row: the track phase settles
+   With the boost at 0.73 vdd, ``bootstrap_ron`` gave 44.1 to 50.3 ohm over
+   0.65 to 1.15 V at ss_hot, at the 50 ohm planning figure. The switch
+   without a leak while off (Off switch leak, below) puts the gate of
+   xpgate_pass on g, and g's extra load lowers the boost: 44.8 to 51.3 ohm
+   at ss_hot, 32.1 to 35.4 ohm at tt, 35.9 to 41.5 ohm at ss_cold and 18.1
+   to 19.4 ohm at ff_cold (``make unit_one UNIT_NAME=bootstrap_ron`` at each
+   corner, schematic, 2026-12-25). xpgate_pass at twice the width gave
+   52.0 ohm at ss_hot. The planning figure is no row: the track phase settles
    the sampling capacitor through 50 ohm in 45 ns with a time constant of
    about 0.05 ns. The distortion that the change of Ron with the input
    leaves at 4.9 MHz is a term of the model.
@@ -680,3 +685,51 @@ Enable timing
 Simulator arguments
    ngspice lowers the case of a d_cosim model's ``sim_args``, so the
    compiled Icarus image is named in lower case under ``build/rtl``.
+
+Bootstrapped switch
+-------------------
+
+Off switch leak
+   An off ``lahsh_bootstrap`` conducted from vdd through xcharge, ct and
+   xpgate_top into gp, and from gp through xpgate_up into phi_b. Four
+   switches are off in every hold phase, and their current flowed into the
+   high phase rail, a resistive divider in ``lahsh_clkgen``, and lifted it by
+   36 to 43 mV. The turn-off pull-up of gp now ends on a node ``pull``:
+   xpgate_up takes pull to phi_b while phi is low, and xpgate_pass, whose
+   gate is g, joins pull to gp only while g is high. On phi's falling edge
+   gp is pulled up through both, so xtop lets go of g at once and xoff
+   discharges g and not the boost capacitor; once g has fallen, xpgate_pass
+   is off and gp rests at ct through xpgate_top. On phi's rising edge the
+   same edge releases xpgate_up and starts xpull_keep, which takes pull to
+   cb. A first cut without xpull_keep left pull floating at the high phase
+   level, 1.78 V above phi_b at ss_cold.
+
+   Before is the landed switch and after the switch with ``pull``, both on
+   the schematic, runs of 2026-12-25: ``signoff sim signoff/lahsh.toml
+   BENCH --corner C`` of ``bootstrap_off`` (worst switch, mean over the last
+   10 ns of a 250 ns off phase), ``settle`` (rail level and peak-to-peak
+   droop over the last whole clk cycle before the stretched holds) and
+   ``cal_end``:
+
+   ============================== =============== =============== =============== ===============
+   Figure, before / after         tt              ss_cold         ss_hot          ff_cold
+   ============================== =============== =============== =============== ===============
+   off current, uA                10.89 / 0.0051  8.286 / 0.0003  8.463 / 0.0055  13.85 / 0.0084
+   bottom_plate_margin, ns        0.627 / 0.605   0.882 / 0.872   0.875 / 0.854   0.461 / 0.446
+   high rail mean, V              1.690 / 1.650   1.591 / 1.557   1.594 / 1.558   1.785 / 1.742
+   high rail droop, mV            153.5 / 168.0   134.6 / 137.4   131.9 / 139.8   173.0 / 178.0
+   low rail mean, V               0.172 / 0.173   0.166 / 0.166   0.166 / 0.168   0.178 / 0.178
+   low rail droop, mV             149.8 / 167.3   129.6 / 137.8   131.6 / 147.0   170.9 / 190.0
+   settling, ns                   14.70 / 14.59   18.23 / 18.24   18.33 / 18.33   11.88 / 11.87
+   switch_stress (settle), mV     93.4 / 117.3    92.7 / 124.1    89.8 / 86.0     98.2 / 143.0
+   stress at cal_end, mV          93.4 / 128.4    92.7 / 123.0    89.8 / 99.9     98.2 / 141.0
+   ============================== =============== =============== =============== ===============
+
+   The landed switch's figures at the four corners were taken before it was
+   changed. The least margin of ``settle`` at ss_hot moved from xground of a
+   top-plate switch at enable to xpgate_top of a top-plate switch at its
+   first turn-off after the start-up hold (250.7 ns), and fell by 3.8 mV
+   there; at every other corner and in ``cal_end`` it rose. xpgate_pass at
+   twice the width gave 127.0 mV at tt in ``settle``, but loaded g and cost
+   0.6 ohm of input switch resistance at ss_hot (Input switch resistance at
+   ss_hot, above), so it stays at the width of xpgate_up.
