@@ -51,6 +51,10 @@ vclk clk_source 0 pulse(0 {vdd} 0 0.1n 0.1n 49.9n 100n 73)
 vinp vinp_source vcm_pin pulse(-0.25 0.25 6860n 1n 1n 99n 200n 3)
 vinn vinn_source vcm_pin pulse(0.25 -0.25 6860n 1n 1n 99n 200n 3)
 
+* Time steps: trtol=1, which XSPICE sets in the co-simulation benches, resolves the
+* switch edges while the step grows to 2 ns in quiet stretches; KLU is the solver.
+.options trtol=1 klu
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -76,7 +80,8 @@ foreach switch xsample_p xsample_n xtop_p xtop_n xflip_p xflip_n
   end
 end
 
-tran 0.1n 7300n 0 0.2n
+tran 0.1n 7300n 0 2n
+rusage time traniter tranpoints accept rejected
 let vdd = v(vdd)
 wrdata stress.txt $columns
 .endc

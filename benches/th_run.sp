@@ -19,13 +19,18 @@ xcal clk en cmp force_mid trim5 trim4 trim3 trim2 trim1 trim0 cal rst strobe pre
 vin_p vinp_source vcm_pin pulse(-0.25 0.25 60n 1n 1n 99n 200n)
 vin_n vinn_source vcm_pin pulse(0.25 -0.25 60n 1n 1n 99n 200n)
 
+* Time steps: trtol=1, as XSPICE sets it once d_cosim is in, resolves the switch
+* edges while the step grows to 2 ns in quiet stretches; KLU is the solver.
+.options trtol=1 klu
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(en) v(done) v(vdd) v(vinp) v(vinn) v(voutp) v(voutn) i(vsupply)
 save v(xth.vcmx) v(xth.cmfb_ref) v(xth.trim_bias) v(xth.vbp) v(xth.vbn) v(xth.vtail) v(xth.vcasn) v(xth.vcasp) v(xth.refn) v(xth.refp)
-tran 0.1n 8200n 0 0.5n
+tran 0.1n 8200n 0 2n
+rusage time traniter tranpoints accept rejected
 let clk = v(clk)
 let en = v(en)
 let done = v(done)
