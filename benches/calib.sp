@@ -2,7 +2,8 @@ Offset calibration from enable, one mismatch sample
 * en rises at 250 ns, between clk edges, with every bias node off. A full-scale 1 MHz input runs
 * through the search and stops at a zero crossing at 7 us, before done. After
 * done the stage holds a zero differential input with the searched code, then
-* with force_mid high at 7.65 us, with the trim forced to mid-code.
+* with force_mid high at 7.45 us, with the trim forced to mid-code.
+* The run stops 5 ns after the rising clk edge at 7.9 us, which ends the last hold that is read.
 .include $ROOT/cells/lahsh_th.spice
 .include $ROOT/benches/th_fixture.inc
 .include $ROOT/benches/cal_cosim.inc
@@ -13,7 +14,7 @@ ren en_source en 1k
 vclk clk_source 0 pulse(0 {vdd} 0 0.1n 0.1n 49.9n 100n)
 
 * calibration logic
-vforce force_source 0 pwl(0 0 7650n 0 7650.1n {vdd})
+vforce force_source 0 pwl(0 0 7450n 0 7450.1n {vdd})
 rforce force_source force_mid 1k
 xcal clk en cmp force_mid trim5 trim4 trim3 trim2 trim1 trim0 cal rst strobe preset done vdd lahsh_cal_cosim
 
@@ -21,12 +22,17 @@ xcal clk en cmp force_mid trim5 trim4 trim3 trim2 trim1 trim0 cal rst strobe pre
 bin_p vinp_source vcm_pin v = 0.25*sin(2*pi*1e6*time)*(time < 7e-6 ? 1 : 0)
 bin_n vinn_source vcm_pin v = -0.25*sin(2*pi*1e6*time)*(time < 7e-6 ? 1 : 0)
 
+* Time steps: trtol=1, as XSPICE sets it once d_cosim is in, resolves the switch
+* edges while the step grows to 2 ns in quiet stretches; KLU is the solver.
+.options trtol=1 klu
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(en) v(done) v(vdd) v(force_mid) v(strobe) v(rst) v(voutp) v(voutn) v(vcm)
-tran 0.1n 8100n 0 0.5n
+tran 0.1n 7905n 0 2n
+rusage time traniter tranpoints accept rejected
 let clk = v(clk)
 let en = v(en)
 let done = v(done)
