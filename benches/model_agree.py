@@ -50,7 +50,7 @@ def main():
     print("model_agree: transistor hold of the whole track-and-hold", file=sys.stderr)
     measured = transistor_errors(runner.run("transistors", DECK))
     print("model_agree: the model's blocks at the same corner", file=sys.stderr)
-    stage = blocks.collect(runner, temperature, RATE / SAMPLES)
+    stage = blocks.collect(runner, temperature, RATE / SAMPLES, held_levels_only=True)
     levels = [level for level, _ in measured]
     modelled = list(lahsh_model.hold_error(stage, levels))
     for (level, error), model_error in zip(measured, modelled):

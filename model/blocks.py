@@ -85,6 +85,10 @@ def ota_transfer(runner):
     transconductance = (current[middle + 1] - current[middle - 1]) / (drive[middle + 1] - drive[middle - 1])
     if transconductance <= 0:
         raise BlockError(f"ota_dc: transconductance {transconductance:.3g} A/V is not positive")
+    # full drive of either sign
+    _, full, current = table(folder / "ota_slew.txt", ["input_d", "current_d"])
+    if len(full) != 2 or not full[0] < 0 < full[1]:
+        raise BlockError("ota_dc: the slewing run does not drive both signs")
     slewing = min(abs(current[0]), abs(current[-1]))
     return {"transfer_output": output, "transfer_input": needed, "transconductance": transconductance,
             "slewing_current": slewing}
@@ -228,15 +232,23 @@ def clock(runner):
     return {"flip_delay": flip - fall, "hold_phase": rise - fall, "sampling_delay": top - fall}
 
 
-def collect(runner, temperature, lowest_hz):
-    """Every block at the runner's corner, as the model's Stage; lowest_hz is where noise integration starts."""
+def collect(runner, temperature, lowest_hz, held_levels_only=False):
+    """Every block at the runner's corner, as the model's Stage; lowest_hz is where noise integration starts.
+
+    held_levels_only leaves out the track and hold-noise blocks for a Stage that only holds DC levels
+    (hold_error): the track delay multiplies the input's slope, which is zero there, and no noise is
+    drawn. Such a Stage has no track delay and no noise, and gives no spectrum."""
     figures = capacitances(runner)
     top_share = (figures["top_capacitance"] - figures["sampling_capacitance"]) / figures["sampling_capacitance"]
     figures.update(ota_transfer(runner))
     figures.update(hold_loop(runner))
     figures.update(clock(runner))
-    figures.update(hold_noise(runner, lowest_hz))
-    figures.update(track(runner, top_share, lowest_hz))
+    if held_levels_only:
+        log("track and hold noise left out: held DC levels need neither")
+        figures.update({"delay_level": [-1.0, 1.0], "delay": [0.0, 0.0], "track_noise": 0.0, "hold_noise": 0.0})
+    else:
+        figures.update(hold_noise(runner, lowest_hz))
+        figures.update(track(runner, top_share, lowest_hz))
     figures.update(sampler(runner, top_share, 2 * figures["hold_phase"]))
     fields = {name for name in lahsh_model.Stage.__dataclass_fields__ if name not in ("notes", "temperature")}
     notes = {name: value for name, value in figures.items() if name not in fields}

@@ -335,6 +335,85 @@ def test_sampler_without_phi1s_edge_fails(tmp_path):
         blocks.sampler(Files(tmp_path, {}), 0.09, 100e-9)
 
 
+def ota_files(drive_current, slew_current):
+    """A linear OTA transfer, a drive run 2 mV either side of zero and a slewing run at 0.2 V either side;
+    the currents are the OTA's, and the files hold the holders', of opposite sign."""
+    output = [k * 0.02 for k in range(-40, 41)]
+    needed = [value * 1e-4 for value in output]
+    drive = [-0.002, 0.0, 0.002]
+    full = [-0.2, 0.2]
+
+    def both(scale, currents):
+        lines = ["v-sweep input_d current_d"] + [f"{x:.9e} {x:.9e} {-y:.9e}" for x, y in zip(scale, currents)]
+        return "\n".join(lines) + "\n"
+
+    transfer = ["v-sweep output_d input_d"] + [f"{x:.9e} {x:.9e} {y:.9e}" for x, y in zip(output, needed)]
+    return {"ota_dc": {
+        "ota_transfer.txt": "\n".join(transfer) + "\n",
+        "ota_drive.txt": both(drive, [drive_current(x) for x in drive]),
+        "ota_slew.txt": both(full, slew_current),
+    }}
+
+
+def test_ota_drive_known(tmp_path):
+    print("blocks: 1 mS about zero and the lesser slewing current, 20 uA, in either order")
+    for slew in ([-20e-6, 25e-6], [-25e-6, 20e-6]):
+        found = blocks.ota_transfer(Files(tmp_path, ota_files(lambda x: 1e-3 * x, slew)))
+        assert found["transconductance"] == pytest.approx(1e-3, rel=1e-6)
+        assert found["slewing_current"] == pytest.approx(20e-6, rel=1e-6)
+
+
+def test_ota_drive_without_slewing_run_fails(tmp_path):
+    print("blocks: an OTA run without its slewing record fails")
+    files = ota_files(lambda x: 1e-3 * x, [-20e-6, 20e-6])
+    del files["ota_dc"]["ota_slew.txt"]
+    with pytest.raises(waves.WaveError):
+        blocks.ota_transfer(Files(tmp_path, files))
+
+
+def test_ota_drive_one_sign_fails(tmp_path):
+    print("blocks: a slewing run that drives one sign only fails")
+    files = ota_files(lambda x: 1e-3 * x, [-20e-6, 20e-6])
+    lines = ["v-sweep input_d current_d", "1.0e-01 1.0e-01 -1.0e-05", "2.0e-01 2.0e-01 -2.0e-05"]
+    files["ota_dc"]["ota_slew.txt"] = "\n".join(lines) + "\n"
+    with pytest.raises(blocks.BlockError):
+        blocks.ota_transfer(Files(tmp_path, files))
+
+
+def test_held_levels_need_no_track_or_noise():
+    print("model: a held DC level is the same without the track delay and the noise")
+    levels = [0.5, -0.5, 0.25, -0.25]
+    plain = ideal(transfer_input=[-2e-4, 2e-4], injection=[1e-4, -3e-4])
+    dynamic = ideal(transfer_input=[-2e-4, 2e-4], injection=[1e-4, -3e-4], delay=[20e-12, 35e-12],
+                    track_noise=90e-6, hold_noise=240e-6)
+    assert list(model.hold_error(dynamic, levels)) == pytest.approx(list(model.hold_error(plain, levels)), abs=1e-15)
+
+
+def test_held_levels_collect_skips_track_and_noise(monkeypatch):
+    print("blocks: a collect for held levels runs no track or noise block")
+    stage = ideal()
+    found = {name: getattr(stage, name) for name in model.Stage.__dataclass_fields__ if name != "notes"}
+
+    def block(*names):
+        return lambda *args: {name: found[name] for name in names}
+
+    def refused(*args):
+        raise AssertionError("a block that held levels do not need was run")
+
+    monkeypatch.setattr(blocks, "capacitances", block("sampling_capacitance", "top_capacitance", "output_coupling"))
+    monkeypatch.setattr(blocks, "ota_transfer", block("transfer_output", "transfer_input", "transconductance",
+                                                      "slewing_current"))
+    monkeypatch.setattr(blocks, "hold_loop", block("crossover_hz", "phase_margin_deg"))
+    monkeypatch.setattr(blocks, "clock", block("flip_delay", "hold_phase"))
+    monkeypatch.setattr(blocks, "sampler", block("injection_level", "injection"))
+    monkeypatch.setattr(blocks, "track", refused)
+    monkeypatch.setattr(blocks, "hold_noise", refused)
+    held = blocks.collect(None, 300.0, 2.4e3, held_levels_only=True)
+    assert held.track_noise == 0.0 and held.hold_noise == 0.0
+    with pytest.raises(AssertionError):
+        blocks.collect(None, 300.0, 2.4e3)
+
+
 def test_runner_needs_header(monkeypatch, tmp_path):
     print("blocks: no header or netlist fails")
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)

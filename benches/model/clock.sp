@@ -41,7 +41,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(vdd) v(phi2f) v(phi1e)
-tran 20p 300n
+tran 20p 220n
 let clk = v(clk)
 let vdd = v(vdd)
 let phi2f = v(phi2f)

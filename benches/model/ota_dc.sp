@@ -1,8 +1,9 @@
 OTA static transfer and output drive
 * Body of a model block: the model bench puts the kit header and the cells in
 * front. Run 1: a servo holds the differential output at each target and the
-* input that it needs is read. Run 2: outputs held at vcm, the output current
-* against the differential input gives the transconductance and the slewing current.
+* input that it needs is read. Runs 2 and 3: outputs held at vcm, the output
+* current 2 mV either side of zero gives the transconductance, and at 0.2 V
+* either side the slewing current.
 .param vdd=1.8 hold=0
 vtarget target 0 0
 vdrive drive 0 0
@@ -68,12 +69,17 @@ dc vtarget -0.8 0.8 0.02
 let output_d = v(outp) - v(outn)
 let input_d = v(inp) - v(inn)
 wrdata ota_transfer.txt output_d input_d
-* run 2: drive with the outputs held
+* run 2: drive with the outputs held, about zero for the transconductance
 alterparam hold=1
 reset
-dc vdrive -0.2 0.2 0.002
+dc vdrive -0.002 0.002 0.002
 let input_d = v(inp) - v(inn)
 let current_d = i(vsense_p) - i(vsense_n)
 wrdata ota_drive.txt input_d current_d
+* run 3: full drive of either sign for the slewing current
+dc vdrive -0.2 0.2 0.4
+let input_d = v(inp) - v(inn)
+let current_d = i(vsense_p) - i(vsense_n)
+wrdata ota_slew.txt input_d current_d
 .endc
 .end

@@ -73,7 +73,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(vdd) v(vinp) v(vinn) v(phi1s) v(top_p) v(top_n) v(bottom_p) v(bottom_n)
-tran 0.1n 1600n 0 0.2n
+tran 0.1n 1560n 0 0.2n
 let clk = v(clk)
 let vdd = v(vdd)
 let vind = v(vinp) - v(vinn)
