@@ -2,7 +2,8 @@ Offset calibration from enable, one mismatch sample
 * en rises at 250 ns, between clk edges, with every bias node off. A full-scale 1 MHz input runs
 * through the search and stops at a zero crossing at 7 us, before done. After
 * done the stage holds a zero differential input with the searched code, then
-* with force_mid high at 7.45 us, with the trim forced to mid-code.
+* with force_mid high from 7.42 us, in the track phase before the hold at 7.45 us, with the
+* trim forced to mid-code.
 * The run stops 5 ns after the rising clk edge at 7.9 us, which ends the last hold that is read.
 .include $ROOT/cells/lahsh_th.spice
 .include $ROOT/benches/th_fixture.inc
@@ -14,7 +15,7 @@ ren en_source en 1k
 vclk clk_source 0 pulse(0 {vdd} 0 0.1n 0.1n 49.9n 100n)
 
 * calibration logic
-vforce force_source 0 pwl(0 0 7450n 0 7450.1n {vdd})
+vforce force_source 0 pwl(0 0 7420n 0 7420.1n {vdd})
 rforce force_source force_mid 1k
 xcal clk en cmp force_mid trim5 trim4 trim3 trim2 trim1 trim0 cal rst strobe preset done vdd lahsh_cal_cosim
 
