@@ -680,3 +680,113 @@ Enable timing
 Simulator arguments
    ngspice lowers the case of a d_cosim model's ``sim_args``, so the
    compiled Icarus image is named in lower case under ``build/rtl``.
+
+Bench run times
+---------------
+
+The CI run of a clean clone took 1558 s on 8 cores, 1156 s of it in the
+specification's benches and 337 s in the fault reruns, and the drawn switch
+will slow every macro bench. The benches below were shortened where their
+figures do not need the time. Each time is the CPU time (user and system) of
+one ``signoff sim signoff/lahsh.toml BENCH --corner C -j 1`` run, two runs at
+a time on the 8-core machine, on 2026-12-25. Every block is simulated from
+its schematic but the OTA, which is extracted (``parasitics = "c"``). Before
+is the design as merged on 2026-12-25, after is the design with the changes
+below.
+
+Where the time goes
+   The macro benches (``th_run``, ``calib``, ``cal_end``) take about 250
+   accepted time points in each 100 ns clock cycle. About 70% of them fall
+   within 5 ns after a clk edge, where the phase and switch edges set the
+   step, and about a quarter of all steps are rejected (``rusage`` in each
+   run's log). A step ceiling of 0.2 or 0.5 ns also held the step small
+   through the quiet rest of each phase; with 2 ns those stretches take a
+   few steps each. In the ``model`` bench the OTA drive sweep of 201 points
+   took 95 of the 285 s at tt, and the model reads 5 of those points.
+
+What was shortened
+   ``th_run``, ``calib``, ``cal_end``: step ceiling 2 ns (from 0.5, 0.5 and
+   0.2 ns), ``trtol=1`` and KLU. XSPICE sets ``trtol=1`` whenever d_cosim is
+   in, so only ``cal_end`` runs at a tighter ``trtol`` than before (the
+   default is 7). ``calib`` forces mid-code at 7.42 us, in the track phase
+   before the hold at 7.45 us, and ends at 7.905 us, 5 ns after the rising
+   clk edge that ends the last hold read (from 7.65 and 8.1 us); the search
+   keeps every count of ``lahsh_cal`` and starts from en low. Done rises at
+   7.0 us at tt; the trimmed offset is now the mean of the last two of four
+   holds before force (of six before), and the raw offset the mean of the
+   last two of five holds after it (of four before), each after the two
+   holds that the measurement skips. Force_mid used to rise at the instant
+   of a falling clk edge, so whether that hold was trimmed or not rested on
+   two equal crossing times. The model's ``ota_dc`` block runs the
+   drive sweep at the three points about zero and at the two full-drive
+   points that the model uses. The ``clock`` block ends at 220 ns (the edges
+   read lie between 150 and 200 ns) and the ``sampler`` block at 1560 ns,
+   10 ns after the last edge read. ``model_agree`` collects its blocks
+   without ``track`` and ``hold_noise``: the track delay multiplies the
+   input's slope, which is zero at the held DC levels, and no noise is drawn,
+   so the model's hold errors are the same (``tests/test_model.py`` holds
+   this).
+
+Tried and not taken
+   A ``sampler`` step ceiling of 0.5 ns (from 0.2 ns) moved the charge left
+   at -0.25 V from -63.9 to -55.9 uV and at +0.25 V from 108.7 to 104.6 uV,
+   and the model's HD3 at tt from -98.4 to -106.1 dBc. A ``clock`` step
+   ceiling of 0.1 ns (from the 20 ps print step) moved the flip delay from
+   3.361 to 3.409 ns. The ``model_agree`` transistor deck at 0.5 ns (from
+   0.2 ns) moved its hold error from 0.020336 to 0.019907 %FS and
+   ``error_diff_pct`` from 0.00042 to 0.0021 %FS, 3.4% of its margin. All
+   three keep their finer steps. (``model`` and ``model_agree`` at tt,
+   2026-12-25, OTA extracted.)
+
+Fault reruns
+   Each planted fault reruns its row at every corner. ``bias_references_swapped``
+   (``ota_gain``, on ``ota_ac``) and ``cal_sync_bypassed`` (``logic_bench``)
+   already rerun the shortest bench that catches them. ``tail_replica_width``
+   stays on ``sndr``, so its rerun is the ``model`` bench, now about 170 s a
+   corner. Each rerun was run once on a patched copy on 2026-12-25 (``signoff
+   run signoff/lahsh.toml --only spec``, the fault's row alone) and caught:
+   ``sndr`` 19.65, 9.66, 14.96 and 28.93 dB at tt, ss_cold, ss_hot and
+   ff_cold against at least 58 dB (156 to 177 s a corner); ``ota_gain`` 42.6
+   to 61.9 dB against at least 80 dB; ``logic_bench`` 6779 failures. ``signoff
+   run signoff/lahsh_ota.toml`` catches ``layout_output_open`` in LVS.
+
+CPU time of one run, in seconds:
+
+============  =============  ======  =====
+Bench         Corner         Before  After
+============  =============  ======  =====
+th_run        tt             267     213
+th_run        ss_hot         277     188
+cal_end       tt             276     165
+cal_end       ss_hot         268     160
+calib         tt, a sample   338     190
+model         tt             287     197
+model         ss_hot         272     174
+model_agree   tt             391     225
+============  =============  ======  =====
+
+The ``calib`` time is the mean of samples 1 and 2 of one ``--samples 2`` run.
+The figures of the same runs that moved, before and after; every other figure
+that they print is the same to the digits printed, every figure of ``model``
+at tt and ss_hot and of ``model_agree`` at tt included:
+
+=================================  ========  =====================
+Figure, corner                     Before    After
+=================================  ========  =====================
+th_run.hold_error_pct, tt          0.02117   0.02123
+th_run.hold_error_pct, ss_hot      0.02256   0.02275
+cal_end.stress_margin_mv, tt       93.37     93.28
+cal_end.stress_margin_mv, ss_hot   89.80     89.71
+calib.offset_trimmed_mv, sample 1  0.4665    0.4655
+calib.offset_trimmed_mv, sample 2  0.1129    0.1135
+calib.offset_raw_mv, sample 1      1.957     1.956
+calib.recovered_mv, sample 1       16.67     16.69
+calib.recovered_mv, sample 2       36.15     36.14
+calib.strobe_b*_mv, both samples   18 to     within 0.1 mV of
+                                   1197 mV   before
+=================================  ========  =====================
+
+The largest move towards a limit is ``th_run.hold_error_pct`` at ss_hot,
+0.00019 %FS of a 0.077 %FS margin (0.25%). ``model.sndr_db`` stays 62.806 dB
+at tt and 62.642 dB at ss_hot, and ``model_agree.error_diff_pct`` 0.0004249
+%FS at tt.

@@ -252,3 +252,40 @@ capacitance and fanout violations.
 The sign-off of the project is `signoff run signoff/lahsh.toml`. Its last line
 gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is listed in `signoff/pending`.
+
+## CI time
+
+The CPU time of each configuration in `signoff/`, from single runs on
+2026-12-25: `signoff sim signoff/lahsh.toml BENCH --corner C -j 1` for each
+bench, and `signoff run` for the fault reruns and for `lahsh_ota.toml`, two
+runs at a time on 8 cores, with the OTA extracted and every other block from
+its schematic. These are single-run CPU times (user and system), not the CI's
+wall time; the lead fills in the whole-CI wall time. `doc/design_notes.rst`
+(Bench run times) gives each bench's time before and after it was shortened.
+
+| Configuration | Part | Runs | CPU a run | CPU in all |
+|---|---|---|---|---|
+| `lahsh.toml` | `calib` | 16 samples at tt | 186 and 192 s (samples 1, 2) | about 3040 s |
+| `lahsh.toml` | `th_run` | 4 corners | 178 to 213 s | 762 s |
+| `lahsh.toml` | `model` | 4 corners | 174 to 199 s | 754 s |
+| `lahsh.toml` | `cal_end` | 4 corners | 123 to 165 s | 579 s |
+| `lahsh.toml` | `settle` | 4 corners | 88 to 102 s | 375 s |
+| `lahsh.toml` | `model_agree` | tt | 225 s | 225 s |
+| `lahsh.toml` | `ota_ac`, `booster_loop`, `cmfb_loop`, `hold_loop` | 4 corners each | under 15 s | 75 s |
+| `lahsh.toml` | `logic`, `flow` | one each | | 121 s |
+| `lahsh.toml` | fault `tail_replica_width` (`sndr`, model) | 4 corners | 156 to 177 s | 676 s |
+| `lahsh.toml` | faults `bias_references_swapped` (`ota_gain`), `cal_sync_bypassed` (`logic_bench`) | 4 corners, one | | 14 s |
+| `lahsh.toml` | all of the above | | | about 6620 s |
+| `lahsh_ota.toml` | DRC, LVS, `ota_ac` at 4 corners, fault `layout_output_open` | one `signoff run` | | 23 s |
+| whole CI | wall time, filled in by the lead | | | |
+
+The longest single runs, which set the end of the CI's last wave of runs:
+
+| Run | CPU |
+|---|---|
+| `model_agree` at tt | 225 s |
+| `th_run` at tt | 213 s |
+| `model` at ff_cold | 199 s |
+| `calib`, one sample at tt | 192 s |
+| `th_run` at ss_hot | 188 s |
+| `model` on the `tail_replica_width` copy, at tt | 177 s |
