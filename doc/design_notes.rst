@@ -440,9 +440,14 @@ Bootstrapped switch stress
    the README.
 
 Input switch resistance at ss_hot
-   With the boost at 0.73 vdd, ``bootstrap_ron`` gives 44.4 to 50.1 ohm over
-   0.65 to 1.15 V at ss_hot, at the 50 ohm planning figure, and 32.0 to
-   35.0 ohm at tt. The planning figure is no row: the track phase settles
+   With the boost at 0.73 vdd, ``bootstrap_ron`` gave 44.1 to 50.3 ohm over
+   0.65 to 1.15 V at ss_hot, at the 50 ohm planning figure. The switch
+   without a leak while off (Off switch leak, below) puts the gate of
+   xpgate_pass on g, and g's extra load lowers the boost: 44.8 to 51.3 ohm
+   at ss_hot, 32.1 to 35.4 ohm at tt, 35.9 to 41.5 ohm at ss_cold and 18.1
+   to 19.4 ohm at ff_cold (``make unit_one UNIT_NAME=bootstrap_ron`` at each
+   corner, schematic, 2026-12-25). xpgate_pass at twice the width gave
+   52.0 ohm at ss_hot. The planning figure is no row: the track phase settles
    the sampling capacitor through 50 ohm in 45 ns with a time constant of
    about 0.05 ns. The distortion that the change of Ron with the input
    leaves at 4.9 MHz is a term of the model.
@@ -680,6 +685,164 @@ Enable timing
 Simulator arguments
    ngspice lowers the case of a d_cosim model's ``sim_args``, so the
    compiled Icarus image is named in lower case under ``build/rtl``.
+
+Bootstrapped switch
+-------------------
+
+Off switch leak
+   An off ``lahsh_bootstrap`` conducted from vdd through xcharge, ct and
+   xpgate_top into gp, and from gp through xpgate_up into phi_b. Four
+   switches are off in every hold phase, and their current flowed into the
+   high phase rail, a resistive divider in ``lahsh_clkgen``, and lifted it by
+   36 to 43 mV. The turn-off pull-up of gp now ends on a node ``pull``:
+   xpgate_up takes pull to phi_b while phi is low, and xpgate_pass, whose
+   gate is g, joins pull to gp only while g is high. On phi's falling edge
+   gp is pulled up through both, so xtop lets go of g at once and xoff
+   discharges g and not the boost capacitor; once g has fallen, xpgate_pass
+   is off and gp rests at ct through xpgate_top. On phi's rising edge the
+   same edge releases xpgate_up and starts xpull_keep, which takes pull to
+   cb. A first cut without xpull_keep left pull floating at the high phase
+   level, 1.78 V above phi_b at ss_cold.
+
+   Before is the landed switch and after the switch with ``pull``, both on
+   the schematic, runs of 2026-12-25: ``signoff sim signoff/lahsh.toml
+   BENCH --corner C`` of ``bootstrap_off`` (worst switch, mean over the last
+   10 ns of a 250 ns off phase), ``settle`` (rail level and peak-to-peak
+   droop over the last whole clk cycle before the stretched holds) and
+   ``cal_end``:
+
+   ============================== =============== =============== =============== ===============
+   Figure, before / after         tt              ss_cold         ss_hot          ff_cold
+   ============================== =============== =============== =============== ===============
+   off current, uA                10.89 / 0.0051  8.286 / 0.0003  8.463 / 0.0055  13.85 / 0.0084
+   bottom_plate_margin, ns        0.627 / 0.605   0.882 / 0.872   0.875 / 0.854   0.461 / 0.446
+   high rail mean, V              1.690 / 1.650   1.591 / 1.557   1.594 / 1.558   1.785 / 1.742
+   high rail droop, mV            153.5 / 168.0   134.6 / 137.4   131.9 / 139.8   173.0 / 178.0
+   low rail mean, V               0.172 / 0.173   0.166 / 0.166   0.166 / 0.168   0.178 / 0.178
+   low rail droop, mV             149.8 / 167.3   129.6 / 137.8   131.6 / 147.0   170.9 / 190.0
+   settling, ns                   14.70 / 14.59   18.23 / 18.24   18.33 / 18.33   11.88 / 11.87
+   switch_stress (settle), mV     93.4 / 117.3    92.7 / 124.1    89.8 / 86.0     98.2 / 143.0
+   stress at cal_end, mV          93.4 / 128.4    92.7 / 123.0    89.8 / 99.9     98.2 / 141.0
+   ============================== =============== =============== =============== ===============
+
+   The landed switch's figures at the four corners were taken before it was
+   changed. The least margin of ``settle`` at ss_hot moved from xground of a
+   top-plate switch at enable to xpgate_top of a top-plate switch at its
+   first turn-off after the start-up hold (250.7 ns), and fell by 3.8 mV
+   there; at every other corner and in ``cal_end`` it rose. xpgate_pass at
+   twice the width gave 127.0 mV at tt in ``settle``, but loaded g and cost
+   0.6 ohm of input switch resistance at ss_hot (Input switch resistance at
+   ss_hot, above), so it stays at the width of xpgate_up.
+
+Bench run times
+---------------
+
+The CI run of a clean clone took 1558 s on 8 cores, 1156 s of it in the
+specification's benches and 337 s in the fault reruns, and the drawn switch
+will slow every macro bench. The benches below were shortened where their
+figures do not need the time. Each time is the CPU time (user and system) of
+one ``signoff sim signoff/lahsh.toml BENCH --corner C -j 1`` run, two runs at
+a time on the 8-core machine, on 2026-12-25. Every block is simulated from
+its schematic but the OTA, which is extracted (``parasitics = "c"``). Before
+is the design as merged on 2026-12-25, after is the design with the changes
+below.
+
+Where the time goes
+   The macro benches (``th_run``, ``calib``, ``cal_end``) take about 250
+   accepted time points in each 100 ns clock cycle. About 70% of them fall
+   within 5 ns after a clk edge, where the phase and switch edges set the
+   step, and about a quarter of all steps are rejected (``rusage`` in each
+   run's log). A step ceiling of 0.2 or 0.5 ns also held the step small
+   through the quiet rest of each phase; with 2 ns those stretches take a
+   few steps each. In the ``model`` bench the OTA drive sweep of 201 points
+   took 95 of the 285 s at tt, and the model reads 5 of those points.
+
+What was shortened
+   ``th_run``, ``calib``, ``cal_end``: step ceiling 2 ns (from 0.5, 0.5 and
+   0.2 ns), ``trtol=1`` and KLU. XSPICE sets ``trtol=1`` whenever d_cosim is
+   in, so only ``cal_end`` runs at a tighter ``trtol`` than before (the
+   default is 7). ``calib`` forces mid-code at 7.42 us, in the track phase
+   before the hold at 7.45 us, and ends at 7.905 us, 5 ns after the rising
+   clk edge that ends the last hold read (from 7.65 and 8.1 us); the search
+   keeps every count of ``lahsh_cal`` and starts from en low. Done rises at
+   7.0 us at tt; the trimmed offset is now the mean of the last two of four
+   holds before force (of six before), and the raw offset the mean of the
+   last two of five holds after it (of four before), each after the two
+   holds that the measurement skips. Force_mid used to rise at the instant
+   of a falling clk edge, so whether that hold was trimmed or not rested on
+   two equal crossing times. The model's ``ota_dc`` block runs the
+   drive sweep at the three points about zero and at the two full-drive
+   points that the model uses. The ``clock`` block ends at 220 ns (the edges
+   read lie between 150 and 200 ns) and the ``sampler`` block at 1560 ns,
+   10 ns after the last edge read. ``model_agree`` collects its blocks
+   without ``track`` and ``hold_noise``: the track delay multiplies the
+   input's slope, which is zero at the held DC levels, and no noise is drawn,
+   so the model's hold errors are the same (``tests/test_model.py`` holds
+   this).
+
+Tried and not taken
+   A ``sampler`` step ceiling of 0.5 ns (from 0.2 ns) moved the charge left
+   at -0.25 V from -63.9 to -55.9 uV and at +0.25 V from 108.7 to 104.6 uV,
+   and the model's HD3 at tt from -98.4 to -106.1 dBc. A ``clock`` step
+   ceiling of 0.1 ns (from the 20 ps print step) moved the flip delay from
+   3.361 to 3.409 ns. The ``model_agree`` transistor deck at 0.5 ns (from
+   0.2 ns) moved its hold error from 0.020336 to 0.019907 %FS and
+   ``error_diff_pct`` from 0.00042 to 0.0021 %FS, 3.4% of its margin. All
+   three keep their finer steps. (``model`` and ``model_agree`` at tt,
+   2026-12-25, OTA extracted.)
+
+Fault reruns
+   Each planted fault reruns its row at every corner. ``bias_references_swapped``
+   (``ota_gain``, on ``ota_ac``) and ``cal_sync_bypassed`` (``logic_bench``)
+   already rerun the shortest bench that catches them. ``tail_replica_width``
+   stays on ``sndr``, so its rerun is the ``model`` bench, now about 170 s a
+   corner. Each rerun was run once on a patched copy on 2026-12-25 (``signoff
+   run signoff/lahsh.toml --only spec``, the fault's row alone) and caught:
+   ``sndr`` 19.65, 9.66, 14.96 and 28.93 dB at tt, ss_cold, ss_hot and
+   ff_cold against at least 58 dB (156 to 177 s a corner); ``ota_gain`` 42.6
+   to 61.9 dB against at least 80 dB; ``logic_bench`` 6779 failures. ``signoff
+   run signoff/lahsh_ota.toml`` catches ``layout_output_open`` in LVS.
+
+CPU time of one run, in seconds:
+
+============  =============  ======  =====
+Bench         Corner         Before  After
+============  =============  ======  =====
+th_run        tt             267     213
+th_run        ss_hot         277     188
+cal_end       tt             276     165
+cal_end       ss_hot         268     160
+calib         tt, a sample   338     190
+model         tt             287     197
+model         ss_hot         272     174
+model_agree   tt             391     225
+============  =============  ======  =====
+
+The ``calib`` time is the mean of samples 1 and 2 of one ``--samples 2`` run.
+The figures of the same runs that moved, before and after; every other figure
+that they print is the same to the digits printed, every figure of ``model``
+at tt and ss_hot and of ``model_agree`` at tt included:
+
+=================================  ========  =====================
+Figure, corner                     Before    After
+=================================  ========  =====================
+th_run.hold_error_pct, tt          0.02117   0.02123
+th_run.hold_error_pct, ss_hot      0.02256   0.02275
+cal_end.stress_margin_mv, tt       93.37     93.28
+cal_end.stress_margin_mv, ss_hot   89.80     89.71
+calib.offset_trimmed_mv, sample 1  0.4665    0.4655
+calib.offset_trimmed_mv, sample 2  0.1129    0.1135
+calib.offset_raw_mv, sample 1      1.957     1.956
+calib.recovered_mv, sample 1       16.67     16.69
+calib.recovered_mv, sample 2       36.15     36.14
+calib.strobe_b*_mv, both samples   18 to     within 0.1 mV of
+                                   1197 mV   before
+=================================  ========  =====================
+
+The largest move towards a limit is ``th_run.hold_error_pct`` at ss_hot,
+0.00019 %FS of a 0.077 %FS margin (0.25%). ``model.sndr_db`` stays 62.806 dB
+at tt and 62.642 dB at ss_hot, and ``model_agree.error_diff_pct`` 0.0004249
+%FS at tt.
 
 Power-down
 ----------
