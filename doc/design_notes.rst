@@ -501,6 +501,12 @@ Crossings
    at ff_hot_low_supply as its boost capacitor leaks, which only slows the
    top plates' settling to vcmx in calibration.
 
+   A fifth crossing, ff at 1.9 V and 70 C (ff_hot_high_supply), where
+   leakage is highest, came with the power-down, and ``make crossings`` now
+   runs ``powerdown`` too. The table above predates both: the loop,
+   ``settle`` and unit benches have not been run at ff_hot_high_supply, and
+   the ``powerdown`` figures at all five crossings are in Power-down, below.
+
 Unit bench measurements
 -----------------------
 
@@ -970,9 +976,9 @@ Figures
    in the operating point at ff_hot_low_supply runs from the low rail
    through cb and xin of each top-plate switch into vcmx, which the bias
    clamps to 0 V while the switch gate rests at the low rail (0.40 V): about
-   0.22 uA a switch, taken by xoff_vcmx. The rest was not broken down. Those
-   two misses are listed and not mended. The row is judged at the sign-off corners, where the worst is
-   0.059 uA (ff_cold).
+   0.22 uA a switch, taken by xoff_vcmx. The rest was not broken down. Both
+   misses stand in ``signoff/pending`` and are not mended. The row is judged
+   at the sign-off corners, where the worst is 0.059 uA (ff_cold).
 
 Reference left on
    A reference left on while en is low flows through the reference diode

@@ -4,8 +4,11 @@ Design review
 The plan of LAHSH was reviewed before design work by reading and hand
 calculation, with no simulation, and then reviewed a second time against the
 specification. The design as built was reviewed again before the corners,
-the layout and the model were closed (R8 to R12 and S4 to S7). Each fault below was shown with a concrete failing case. The
-table gives the fix taken into the design and the bench or run that shows it.
+the layout and the model were closed (R8 to R12 and S4 to S7), and once
+more with every row met, the OTA drawn and the model built (R13 to R26).
+Each fault below was shown with a concrete failing case. The table gives the
+fix taken into the design and the bench or run that shows it, or says that
+the row is open and which work will close it.
 Figures named here are printed by those runs. The sign-off table in the README
 gives their values and the run that made each.
 
@@ -194,3 +197,143 @@ gives their values and the run that made each.
      - loop rows judged on a stale circuit
      - A test compares the two, net for net, apart from the broken loop.
      - ``tests/test_th_loops.py`` in ``make test``.
+   * - R13
+     - An off ``lahsh_bootstrap`` conducts from vdd through xcharge, ct,
+       xpgate_top and gp into xpgate_up and phi_b, 14.7 uA per off switch at
+       tt. Four switches are off in every hold phase, so about 60 uA flows
+       into the high phase rail, a resistive divider, and moves the level
+       that the stress margin rests on.
+     - stress margin and supply current rest on a leak
+     - The turn-off pull-up of gp runs from phi_b through xpgate_up to a
+       node ``pull`` and on through xpgate_pass, whose gate is g, to gp. Once
+       g has fallen xpgate_pass is off, and nothing ties ct to a phase rail.
+     - ``bootstrap_off`` prints each off switch's current from vdd; project
+       row ``switch_off_current``, every corner.
+   * - R14
+     - en low is not a power-down. The rail divider of ``lahsh_clkgen``, the
+       delay path and the quiet charger stay on, and the macro draws 110.7 uA
+       at tt with en low and clk stopped.
+     - the power-down mode does not exist
+     - en low stops the clock at ``lahsh_clkgen``'s input, stops its delay
+       line and quiet charger, opens the rail divider and holds every
+       bootstrapped switch off; ``lahsh_bias`` clamps every bias node. The
+       power-down state of each part is in the design notes (Power-down) and
+       the README's port table.
+     - ``powerdown`` prints the vdd current with en low, clk running and
+       stopped; project row ``powerdown_current``, every corner. Missed at
+       two crossings, listed in ``signoff/pending``.
+   * - R15
+     - At 1.7 V the P cascode leaves saturation at positive full scale, so
+       the OTA's gain falls to 74.8 dB with outp at 1.16 V at ss_hot, and the
+       held sample distorts at the ends of the range.
+     - distortion at full scale; the gain row holds only at mid-swing
+     - Open. Lower saturation voltages in the output stacks, with the OTA's
+       redraw.
+     - Open: a project row of OTA gain with the outputs at +-0.25 V from the
+       common mode, every corner, comes with the redraw.
+   * - R16
+     - Three size comments disagreed with the netlist or the records (the
+       CMFB sense capacitor's load, the bias block's refn and booster cascode
+       density, the switch's "below 50 ohm"), and ``calib`` referred its held
+       output to the OTA input with a feedback factor of 0.9 where the stage
+       gives 0.912 to 0.929.
+     - a reader sizes from wrong reasons; the offset figure is 2% optimistic
+     - Each comment gives the figure that its run prints. ``calib`` measures
+       the feedback factor of the stage's own top-plate capacitances in each
+       sample and prints it.
+     - ``calib`` prints ``feedback_factor``; the comments were read against
+       the runs named in the design notes (Size comments).
+   * - R17
+     - The model's HD3 and SFDR come from its noisy record, so they are draws
+       of noise, and the datasheet's distortion figure has no support.
+     - a datasheet figure without support
+     - Open. Distortion from a noiseless record of the model, with a coherent
+       transistor sine of the whole macro beside it.
+     - Open, with the model work.
+   * - R18
+     - ``model_agree`` cannot fail: the model's charge table is fitted at the
+       same levels that it is compared on, and the model has no sampling
+       instant.
+     - the agreement row is not a test
+     - Open. The model places each sample at the stage's effective sampling
+       instant and is compared at levels off its tables and on a transistor
+       sine.
+     - Open, with the model work: a project row of sample-by-sample
+       agreement.
+   * - R19
+     - The model's sampled noise (89 uV) is below the floor of the two
+       sampling capacitors with their top-plate parasitics, about 95 uV at
+       tt.
+     - SNDR 0.1 to 0.3 dB optimistic
+     - Open. The sampled noise term is at least that floor.
+     - Open, with the model work.
+   * - R20
+     - The drawn OTA is not symmetric where matching needs it: inp and inn
+       carry 9.11 and 10.60 fF, trimp and trimn 23.66 and 26.60 fF, no guard
+       ring surrounds the pair or the boosters, and ``booster_loop`` cuts one
+       half only.
+     - offset and settling differ between halves
+     - Open. Mirror-symmetric placement, balanced routing and guard rings,
+       with the OTA's redraw.
+     - Open: project figures of the extracted capacitance differences and
+       ``booster_loop`` on both halves come with the redraw.
+   * - R21
+     - The datasheet lacks what an integrator needs: input capacitance and
+       kick-back charge, source impedance, jitter budget, output load range,
+       output-valid window, SNDR against input frequency and recalibration on
+       en.
+     - the IP cannot be integrated from its datasheet
+     - Open. Each figure from a named run.
+     - Open, with the model work.
+   * - R22
+     - A power-down that switches off the rail divider lets the phases reach
+       vss and vdd, so the switch devices see the whole supply, and a
+       top-plate switch on through power-down charges its boost capacitor at the
+       high phase level.
+     - power-down entry or exit overstresses a switch
+     - A diode keeper holds the rails inside the supply while the divider is
+       open, and every switch is off in power-down, so no boost capacitor
+       charges at the high phase level. The clock and phi1e wait about 20 ns
+       after en rises, and phi1e is released only when the search ends.
+     - ``powerdown`` prints the stress margin at entry, with en low, at exit
+       and in an operating point with en low; project rows
+       ``powerdown_stress_entry``, ``_off``, ``_exit`` and ``_op``, every
+       corner, and once at every crossing (design notes).
+   * - R23
+     - ``xpgate_up`` is both the leak path of R13 and the device that turns
+       ``xtop`` off at turn-off. Without a turn-off pull-up xoff discharges
+       the boost capacitor too, about 0.5 ns instead of 0.12 ns, while the
+       top-plate switch must be off 0.44 to 0.92 ns before the sampling gate
+       falls (R8).
+     - R8 returns unseen, about 0.15 %FS of hold error
+     - xpgate_up still pulls gp up on phi's falling edge, through
+       xpgate_pass while g is high, so xtop lets go of g at once; xpull_keep
+       takes ``pull`` to cb on phi's rising edge. One edge of phi releases the
+       pull-up and starts the pull-down, as R9 asks.
+     - ``bootstrap_off`` prints ``bottom_plate_margin_ns``; project row
+       ``bottom_plate_margin``, every corner.
+   * - R24
+     - A model term for a level-dependent sampling instant of the input
+       switch describes top-plate sampling, which this stage does not use.
+     - the model would be wrong by design
+     - Open. The model gains the stage's effective sampling instant, checked
+       on ramps of both slopes.
+     - Open, with the model work.
+   * - R25
+     - A sample-by-sample agreement bar of 0.005 %FS is below what the macro
+       decks resolve at their time steps.
+     - a row that cannot be met
+     - Open. The bar is 0.01 %FS, and the sine deck limits its step near each
+       sampling edge.
+     - Open, with the model work: the sine at tt at two step limits.
+   * - R26
+     - The switch, power-down and drawing work planned as one item: a power-down
+       bench through a whole search, a new drawn configuration and six
+       extracted switches in every bench, while CI must come down from 44 to
+       30 minutes.
+     - the item overruns and CI grows
+     - Split in two: the leak, the power-down and the CI time first, the
+       drawn switch second. ``powerdown`` enters power-down from normal
+       operation and runs about 5 us.
+     - The clean-clone CI time is in the README (CI time); the bench times
+       before and after are in the design notes (Bench run times).
