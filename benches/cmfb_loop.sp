@@ -3,6 +3,7 @@ CMFB loop phase margin
 * common-mode loop between the CMFB's control node and the OTA's sink gates.
 .include $ROOT/benches/th_loops.inc
 .include $ROOT/benches/loop_fixture.inc
+.include $ROOT/benches/loop_nodeset.inc
 
 * probe: CMFB drives, the OTA gate is injected; hold loop closed
 vprobe cmfb_gate cmfb dc 0 ac {vac}

@@ -3,6 +3,7 @@ Hold-loop phase margin
 * breaks the loop at the OTA outputs.
 .include $ROOT/benches/th_loops.inc
 .include $ROOT/benches/loop_fixture.inc
+.include $ROOT/benches/loop_nodeset.inc
 
 * probe: OTA outputs drive, the output nets are injected; CMFB loop closed
 vprobe_p voutp ota_p dc 0 ac {vac/2}

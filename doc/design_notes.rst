@@ -45,6 +45,21 @@ CMFB load
    W=1.6 L=1 keep that load near 75 fF, which keeps the CMFB loop's second
    pole high.
 
+Size comments
+   Three size comments gave figures that no run printed. The CMFB sense
+   capacitor's comment counted 0.46 pF of sink gates on cmfb; the CMFB
+   units of the OTA put 71 fF there (their gate capacitance in an operating
+   point at tt) and the extracted wiring about 12 fF, so cmfb takes 0.83 of
+   the output common mode through the 0.2 pF sense capacitors. The bias
+   block's xrc_n and xcc_n were called booster cascode densities, but they
+   carry 10 uA in W=0.6 L=0.15, against 5 uA in W=0.42 L=0.3 in the N
+   booster cascode: xrc_n sets refn, the sinks' Vds, at vcasn less its own
+   Vgs: 0.324, 0.284, 0.370 and 0.293 V at tt, ss_cold, ss_hot and
+   ff_cold (``th_run``, the clean-clone CI run of 2026-12-25). The switch's "below 50 ohm" gives way to the figures
+   of ``bootstrap_ron`` (Input switch resistance at ss_hot). ``calib`` took
+   the feedback factor as 0.9; it now computes it in each sample from the
+   stage's own capacitances and prints it (0.9209 at tt).
+
 Whole macro and its benches
 ---------------------------
 
@@ -506,6 +521,29 @@ Crossings
    runs ``powerdown`` too. The table above predates both: the loop,
    ``settle`` and unit benches have not been run at ff_hot_high_supply, and
    the ``powerdown`` figures at all five crossings are in Power-down, below.
+
+Loop fixture operating point
+   With the switch without a leak (Off switch leak) and the power-down
+   clock generator, the loop benches' operating point stopped converging by
+   gmin stepping at some corners, and ngspice's transient fallback found
+   states that no transient reaches: at ss_cold a closed flip switch with
+   its boost capacitor's bottom plate at 1.62 V instead of the output's
+   0.91 V, and at other corners an OTA with railed outputs. ``hold_loop``
+   then failed at ss_hot and gave no crossover at ff_cold, and
+   ``cmfb_loop`` read a loop gain of 2 to 3 at tt (the clean-clone CI run of
+   2026-12-25). Stronger DC stand-ins (1e7 ohm), a larger gmin, stand-ins
+   for the flip switches' bottom plates and a guess of a few switch nodes
+   each mended some corners and broke others. The fix is a guess of every
+   node of the macro, ``benches/loop_nodeset.inc``, written by
+   ``benches/loop_nodeset.py`` (``make loop_nodeset``) from the converged
+   operating point of ``hold_loop`` at ss_cold, each value a fraction of
+   vdd; a guess taken at tt still let ss_cold fall into the wrong state.
+   With it every loop bench converges at once at the four corners:
+   ``hold_loop`` gives 83.94, 83.83, 85.06 and 82.91 deg at tt, ss_cold,
+   ss_hot and ff_cold, within 0.05 deg of the design before the switch
+   change, and ``cmfb_loop`` 93.74, 90.55, 92.61 and 95.33 deg (93.72 deg
+   at tt before); schematic runs with the OTA extracted, 2026-12-25. Run the generator again after
+   a change to a cell that the loop benches simulate.
 
 Unit bench measurements
 -----------------------

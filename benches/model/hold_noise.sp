@@ -5,6 +5,7 @@ Hold-phase output noise
 * the model takes out the share of the fixture's 1e9 ohm DC stand-ins.
 .include $ROOT/benches/th_loops.inc
 .include $ROOT/benches/loop_fixture.inc
+.include $ROOT/benches/loop_nodeset.inc
 
 * loop closed at the OTA outputs and the CMFB gate
 vshort_p voutp ota_p 0

@@ -20,7 +20,7 @@ successive-approximation search in SystemVerilog.
                                                      ^ cmfb     ^ trimp, trimn  |
    lahsh_cmfb (phi1, phi2, preset) ------------------+          |               |
    lahsh_trimdac <-- trim[5:0] ---------------------------------+               |
-   lahsh_bias <-- iref, en         lahsh_clkgen <-- clk, cal, rst, strobe       |
+   lahsh_bias <-- iref, en         lahsh_clkgen <-- clk, en, cal, rst, strobe   |
    lahsh_latch (voutp, voutn) --> cmp                                           |
               +-----------------------------------------------------------------+
    lahsh_cal (rtl/lahsh_cal.sv): clk, en, cmp --> trim[5:0], cal, rst, strobe, preset, done
@@ -150,10 +150,13 @@ their own booster. A switched-capacitor CMFB sets the output common mode to vcm.
 Each bootstrapped switch lifts its gate about 0.73 vdd above its input while
 on, and no device of it sees more than the supply: the clock generator drives
 the switch phases between local rails about 0.14 V inside vdd and vss, and the
-gate discharges through a cascoded, current-limited path. The cascode matters
-at the first turn-off after power-up. The top-plate switches are on from
-before enable, with vcmx at 0 V, and their boost capacitors charge to the high
-phase level (about 0.94 vdd) instead of 0.73 vdd. At enable `lahsh_bias` holds
+gate discharges through a cascoded, current-limited path. The pull-up that
+turns the top transfer PMOS off passes a device gated by the switch gate
+itself, so an off switch holds no path from vdd into a phase rail. The
+cascode matters at the first turn-off after power-up. The top-plate switches
+turn on about 20 to 35 ns after enable, with vcmx still at 0 V, and their
+boost capacitors charge to the high phase level (about 0.94 vdd) instead of
+0.73 vdd. At enable `lahsh_bias` holds
 the clock generator in its calibration state (top plates on vcmx, flip
 switches open) until vcmx is up, so no top plate is pushed below ground. The
 clock generator ends that hold, and the one from `cal`, only at the next
@@ -167,6 +170,14 @@ for the CMFB. Each of six bits then takes eight cycles: the trial code and the
 output reset, five cycles in which the open-loop OTA integrates its own offset,
 and a decision of the latch at the falling clk edge. `done` rises 68 cycles
 after enable.
+
+With en low the macro is powered down. `lahsh_bias` clamps every bias node,
+`lahsh_clkgen` stops the clock at its input, holds every bootstrapped switch
+off and opens the divider of its phase rails onto a diode keeper that holds
+them inside the supply, and `lahsh_cal` holds cal, rst and preset high, so
+the outputs rest on vcm. The `en` row of the port table gives the state and
+the current. On en rising the clock and phi1e wait about 20 ns for the rails,
+and the search starts over.
 
 `lahsh_cal` is clocked by the sample clock, and every output is a register, so
 no glitch reaches the analog macro. en low clears every register at once, and
