@@ -162,9 +162,10 @@ returns.
 Electrical characteristics
 --------------------------
 
-Each figure comes from one ``signoff sim`` run of the bench named, run on
-2026-12-25 at the four sign-off corners: tt at 1.8 V and 27 C, ss at 1.7 V
-and -10 C (ss_cold) and 70 C (ss_hot), ff at 1.9 V and -10 C (ff_cold), with
+Each figure comes from the bench named in the clean-clone CI run of
+2026-12-25 (``signoff run signoff/lahsh.toml``) at the four sign-off
+corners: tt at 1.8 V and 27 C, ss at 1.7 V and -10 C (ss_cold) and 70 C
+(ss_hot), ff at 1.9 V and -10 C (ff_cold), with
 high passives at ss and low passives at ff. In these runs the OTA is
 simulated from its extracted layout (capacitance only) and every other block
 from its schematic with estimated wire loads. The worst column names the
@@ -181,27 +182,27 @@ corner where the worst figure falls. The limits are the specification's.
      - Bench
    * - Settling to 0.1% of a 1 V differential step
      - 14.7 ns
-     - 18.3 ns, ss_hot
+     - 18.4 ns, ss_hot
      - at most 40 ns
      - ``settle``
    * - Switch stress margin (supply less the largest device voltage)
-     - 93.4 mV
-     - 89.8 mV, ss_hot
+     - 133.3 mV
+     - 122.8 mV, ss_cold
      - at least 0 mV
      - ``settle``
    * - Switch stress margin through a 6.8 us calibration and its end
-     - 93.4 mV
-     - 89.8 mV, ss_hot
+     - 126.4 mV
+     - 95.5 mV, ss_cold
      - at least 0 mV (project row)
      - ``cal_end``
    * - Top-plate residual at the end of track
-     - 0.011 mV
-     - 0.019 mV, ss_hot
+     - 0.012 mV
+     - 0.021 mV, ss_hot
      -
      - ``settle``
    * - Held-sample error after calibration
-     - 0.0212 %FS
-     - 0.0226 %FS, ss_hot
+     - 0.0227 %FS
+     - 0.0243 %FS, ss_hot
      - at most 0.1 %FS
      - ``th_run``
    * - Start-up, enable to every bias settled and done
@@ -210,8 +211,8 @@ corner where the worst figure falls. The limits are the specification's.
      - at most 10 us
      - ``th_run``
    * - Supply current at 10 MS/s
-     - 0.762 mA
-     - 0.794 mA, ff_cold
+     - 0.758 mA
+     - 0.789 mA, ff_cold
      - at most 2.4 mA at tt
      - ``th_run``
    * - OTA DC gain at the output common mode
@@ -246,7 +247,7 @@ corner where the worst figure falls. The limits are the specification's.
      - ``booster_loop``
    * - P booster loop phase margin
      - 66.0 deg
-     - 62.7 deg, ff_cold
+     - 62.6 deg, ff_cold
      - at least 60 deg
      - ``booster_loop``
    * - SNDR, full-scale 4.890 MHz input (model)
@@ -260,24 +261,24 @@ corner where the worst figure falls. The limits are the specification's.
      -
      - ``model``
    * - Settled hold error, model against transistors
-     - 0.00042 %FS
+     - 0.0020 %FS
      -
      - at most 0.05 %FS at tt
      - ``model_agree``
    * - OTA offset after calibration, worst of 16 mismatch samples
-     - 0.607 mV
+     - 0.719 mV
      -
      - at most 1.5 mV
      - ``calib``
    * - OTA offset at mid-code, same samples
-     - -7.61 to 4.59 mV
+     - -4.70 to 5.34 mV
      -
      - reported
      - ``calib``
 
 The offsets are referred to the OTA input as the held output times the
-feedback factor (0.9), so they also hold the differential charge injection of
-the top-plate switches. The ``calib`` run draws 16 mismatch samples at tt
+feedback factor of each sample's own stage capacitances (0.921 at tt), so
+they also hold the differential charge injection of the top-plate switches. The ``calib`` run draws 16 mismatch samples at tt
 only. The extracted OTA names its devices otherwise than its schematic, so
 its mismatch draws are not those of a schematic run.
 
@@ -324,8 +325,8 @@ track phase held for ever, and the output noise of the hold phase held for
 ever, with the share of the benches' 1e9 ohm DC stand-ins taken out. The
 model bench draws that noise with seed 1 onto 4096 samples of a full-scale
 sine of 2003 periods (4.890 MHz at 10 MS/s) and takes the spectrum with no
-window. Figures from ``signoff sim signoff/lahsh.toml model`` on 2026-12-25
-(the runs of ``make datasheet_runs``):
+window. Figures from the ``model`` runs of the clean-clone CI run of
+2026-12-25:
 
 .. list-table::
    :header-rows: 1
@@ -339,21 +340,21 @@ window. Figures from ``signoff sim signoff/lahsh.toml model`` on 2026-12-25
    * - SNDR
      - 62.81 dB
      - 63.59 dB
-     - 62.64 dB
-     - 62.89 dB
+     - 62.65 dB
+     - 62.82 dB
    * - SFDR, HD3
-     - 87.5, -98.4 dB
-     - 88.3, -98.5 dB
-     - 87.4, -91.2 dB
-     - 87.6, -95.8 dB
+     - 87.5, -95.1 dB
+     - 88.3, -97.5 dB
+     - 87.4, -90.6 dB
+     - 86.2, -91.2 dB
    * - Sampled noise, kT/C of both sides beside it
      - 89.4 (91.0) uV
      - 78.6 (80.4) uV
      - 89.4 (91.8) uV
-     - 87.9 (90.7) uV
+     - 87.5 (90.7) uV
    * - Hold-phase noise
      - 239 uV
-     - 220 uV
+     - 219 uV
      - 244 uV
      - 237 uV
    * - Feedback factor, slew rate
@@ -364,8 +365,8 @@ window. Figures from ``signoff sim signoff/lahsh.toml model`` on 2026-12-25
    * - Settling of a full-scale hold, model (``settle`` on transistors)
      - 14.2 (14.7) ns
      - 14.7 (18.2) ns
-     - 17.2 (18.3) ns
-     - 11.7 (11.9) ns
+     - 17.2 (18.4) ns
+     - 11.7 (11.7) ns
 
 The hold-phase noise is most of the total; a sixth of its power lies below
 10 MHz, where the OTA's flicker noise is held like an offset that moves from
@@ -378,9 +379,9 @@ beyond either.
 
 At tt, ``model_agree`` holds six levels of both signs (+-0.5 V and +-0.25 V)
 on the whole track-and-hold, trim at mid-code and no search, and runs the
-model on the same levels. The transistors hold +0.5 V with -0.200 mV and
--0.5 V with +0.164 mV, the model with -0.202 mV and +0.165 mV; the worst
-difference is 0.00042 %FS. Most of that hold error is the charge that the
+model on the same levels. In the CI run the transistors hold +0.5 V with
+-0.219 mV and -0.5 V with +0.175 mV, the model with -0.232 mV and
++0.195 mV; the worst difference is 0.0020 %FS. Most of that hold error is the charge that the
 top-plate switches leave, which follows the sampled level (0.35 mV/V); the
 OTA's finite gain adds less than 0.01 mV.
 
@@ -406,22 +407,22 @@ committed.
      - Value
      - Bench
    * - Input switch on-resistance, 0.65 to 1.15 V
-     - 31.7 to 34.8 ohm (44.1 to 50.3 ohm at ss_hot)
+     - 32.1 to 35.4 ohm (44.8 to 51.3 ohm at ss_hot)
      - ``bootstrap_ron``
    * - Gate boost of the input, top-plate and flip switches
-     - 0.734, 0.732 and 0.734 vdd
+     - 0.731, 0.729 and 0.731 vdd
      - ``bootstrap_stress``
    * - Top-plate switch below threshold before the input switch gate falls
-     - 0.630 ns
+     - 0.607 ns
      - ``bootstrap_stress``
    * - Top-plate restore time constant after a 125 mV kick
      - 0.148 ns
      - ``bootstrap_restore``
    * - Flip switches closed after the falling clk edge (phi2f)
-     - 3.36 ns
+     - 3.38 ns
      - ``clkgen_phases``
    * - Non-overlap, track to hold and hold to track
-     - 2.25 ns and 2.12 ns
+     - 2.25 ns and 2.13 ns
      - ``clkgen_phases``
    * - Last bias settled within 2 mV after en (vcmx)
      - 389 ns
@@ -449,7 +450,9 @@ Typical performance curves
 --------------------------
 
 Each plot is drawn by ``benches/post/datasheet.py`` (``make datasheet``) from
-the runs named in its caption, and is committed with that script.
+the runs named in its caption, and is committed with that script. The plots
+of 2026-12-25 were drawn from the run folders of the clean-clone CI run and
+from the unit runs of ``make datasheet_runs`` of that day.
 
 .. figure:: datasheet_settling.png
 

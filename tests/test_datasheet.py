@@ -243,3 +243,19 @@ def test_garbled_spectrum_fails(tmp_path, text):
     (tmp_path / "model" / "spec" / "model" / "tt" / "spectrum.csv").write_text(text)
     with pytest.raises(datasheet.SheetError):
         datasheet.read_spectrum(tmp_path / "model" / "spec" / "model" / "tt")
+
+
+def test_sample_feedback_factor_read(tmp_path):
+    print("datasheet: each calib sample's own feedback factor, from its command log")
+    (tmp_path / "command.log").write_text("calib: feedback factor 0.9209\noffset_trimmed_mv = 0.3328\n"
+                                          "feedback_factor = 0.9209\n")
+    assert datasheet.sample_feedback_factor(tmp_path) == pytest.approx(0.9209)
+
+
+@pytest.mark.parametrize("text", [None, "offset_trimmed_mv = 0.3328\n", "feedback_factor = none\n"])
+def test_sample_feedback_factor_missing_or_garbled_fails(tmp_path, text):
+    print("datasheet: a calib sample without a readable feedback factor fails")
+    if text is not None:
+        (tmp_path / "command.log").write_text(text)
+    with pytest.raises(datasheet.SheetError):
+        datasheet.sample_feedback_factor(tmp_path)

@@ -29,7 +29,6 @@ BAND_MV = 1.0
 ERROR_FLOOR_MV = 1e-3
 ERROR_CEILING_MV = 2e3
 SETTLE_SPAN_NS = 100.0
-BETA = 0.9
 RON_POINTS = {"065": 0.65, "075": 0.75, "085": 0.85, "095": 0.95, "105": 1.05, "115": 1.15}
 FIGURE = re.compile(r"^([a-z0-9_]+) += ([-+0-9.eE]+)$")
 
@@ -271,13 +270,29 @@ def startup(runs, out, source):
 
 
 # offset calibration
+def sample_feedback_factor(folder):
+    """The feedback factor that the calib command printed for its sample, from the stage's capacitances."""
+    log = pathlib.Path(folder) / "command.log"
+    if not log.is_file():
+        raise SheetError(f"{log}: no such log")
+    for line in log.read_text().splitlines():
+        name, _, value = line.partition(" = ")
+        if name.strip() == "feedback_factor":
+            try:
+                return float(value)
+            except ValueError as error:
+                raise SheetError(f"{log}: feedback_factor {value} is no number") from error
+    raise SheetError(f"{log}: no feedback_factor")
+
+
 def calibration(runs, out, source):
     figure, (search, offsets) = plt.subplots(2, 1, figsize=(10, 8))
     raw, trimmed = [], []
     for number, folder in enumerate(sample_folders(runs, "calib", "tt"), start=1):
         print(f"datasheet: calibration sample {number} from {folder}")
-        time, wave = waves.read(folder / "calib.txt", ["clk", "vdd", "en", "done", "strobe", "voutd"])
-        figures = calib.measure(folder, BETA)
+        search_folder = folder / "search"
+        time, wave = waves.read(search_folder / "calib.txt", ["clk", "vdd", "en", "done", "strobe", "voutd"])
+        figures = calib.measure(search_folder, sample_feedback_factor(folder))
         threshold = wave["vdd"][0] / 2
         enable = first_rise(time, wave["en"], threshold, "en")
         done = first_rise(time, wave["done"], threshold, "done")

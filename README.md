@@ -28,53 +28,68 @@ successive-approximation search in SystemVerilog.
 
 ## Results
 
-Every figure below comes from `signoff sim signoff/lahsh.toml BENCH --corner
-tt,ss_cold,ss_hot,ff_cold`, run into `build/datasheet` on 2026-12-25 on the
-design as committed (the runs that `make datasheet_runs` makes). The OTA is
-simulated from its drawn layout (`parasitics = "c"`) and every other block
-from its schematic with estimated wire loads; `sndr` and `model_agreement`
-come from the model, fed by block simulations with the same netlists. The
-worst column names the corner where the worst figure falls. `offset_trimmed`
-is the worst of the 16 mismatch samples that `signoff run` draws at tt.
+Every figure below comes from the clean-clone CI run of 2026-12-25 (`signoff
+run signoff/lahsh.toml` at tt, ss_cold, ss_hot and ff_cold, which ended
+SIGNOFF PASS; its run folders are the ones that `make datasheet_plots` drew
+from). The OTA is simulated from its drawn layout (`parasitics = "c"`) and
+every other block from its schematic with estimated wire loads; `sndr` and
+`model_agreement` come from the model, fed by block simulations with the same
+netlists. The worst column names the corner where the worst figure falls.
+`offset_trimmed` is the worst of the 16 mismatch samples that `signoff run`
+draws at tt.
 
 | Row | Limit | tt | Worst | Bench |
 |---|---|---|---|---|
-| hold_typical, hold_corners | at most 0.1 %FS | 0.0212 %FS | 0.0226 %FS, ss_hot | th_run |
+| hold_typical, hold_corners | at most 0.1 %FS | 0.0227 %FS | 0.0243 %FS, ss_hot | th_run |
 | startup | at most 10 us | 7.05 us | 7.15 us, ss_hot | th_run |
-| supply_current | at most 2.4 mA (tt) | 0.762 mA | 0.794 mA, ff_cold | th_run |
-| settling | at most 40 ns | 14.7 ns | 18.3 ns, ss_hot | settle |
-| switch_stress | at least 0 mV | 93.4 mV | 89.8 mV, ss_hot | settle |
-| switch_stress_cal_end (project row) | at least 0 mV | 93.4 mV | 89.8 mV, ss_hot | cal_end |
+| supply_current | at most 2.4 mA (tt) | 0.758 mA | | th_run |
+| settling | at most 40 ns | 14.7 ns | 18.4 ns, ss_hot | settle |
+| switch_stress | at least 0 mV | 133.3 mV | 122.8 mV, ss_cold | settle |
 | ota_gain | at least 80 dB | 95.6 dB | 91.5 dB, ss_hot | ota_ac |
 | ota_gain_stretch | at least 90 dB (tt) | 95.6 dB | | ota_ac |
 | hold_loop_pm | at least 60 deg | 83.9 deg | 82.9 deg, ff_cold | hold_loop |
 | cmfb_loop_pm | at least 55 deg | 93.7 deg | 90.5 deg, ss_cold | cmfb_loop |
 | booster_n_pm | at least 60 deg | 66.7 deg | 65.6 deg, ff_cold | booster_loop |
-| booster_p_pm | at least 60 deg | 66.0 deg | 62.7 deg, ff_cold | booster_loop |
-| offset_trimmed | at most 1.5 mV | 0.607 mV | | calib |
-| offset_untrimmed | reported | -7.61 to 4.59 mV | | calib |
+| booster_p_pm | at least 60 deg | 66.0 deg | 62.6 deg, ff_cold | booster_loop |
+| offset_trimmed | at most 1.5 mV | 0.719 mV | | calib |
+| offset_untrimmed | reported | -4.70 to 5.34 mV | | calib |
 | sndr | at least 58 dB | 62.8 dB | 62.6 dB, ss_hot | model |
-| model_agreement | at most 0.05 %FS (tt) | 0.00042 %FS | | model_agree |
+| model_agreement | at most 0.05 %FS (tt) | 0.0020 %FS | | model_agree |
 | logic_bench, logic_reset | 0 | 0, 0 | | logic |
 | flow_setup, flow_hold | at least 0 ns | 43.5 ns, 0.195 ns | | flow |
 | flow_violations | 0 | 0 | | flow |
+| switch_stress_cal_end (project row) | at least 0 mV | 126.4 mV | 95.5 mV, ss_cold | cal_end |
+| switch_off_current (project row) | at most 0.1 uA | 0.0056 uA | 0.0094 uA, ff_cold | bootstrap_off |
+| bottom_plate_margin (project row) | at least 0.3 ns | 0.605 ns | 0.445 ns, ff_cold | bootstrap_off |
+| powerdown_current (project row) | at most 1 uA | 0.043 uA | 0.059 uA, ff_cold | powerdown |
+| powerdown_stress_entry, _off (project rows) | at least 0 mV | 155.5 mV, 361.6 mV | 151.4 mV, 325.1 mV, ss_cold | powerdown |
+| powerdown_stress_exit, _op (project rows) | at least 0 mV | 136.3 mV, 330.7 mV | 126.6 mV, 285.6 mV, ss_hot | powerdown |
 
-`switch_stress_cal_end` is a row of the project's own, in `signoff/lahsh.toml`:
-its bench holds the calibration state from enable for the 6.8 us of a search
-and ends it just after a rising clk edge, as `lahsh_cal` does. The logic and
-flow rows come from the CI run of 2026-12-25.
+The project's own rows are in `signoff/lahsh.toml`. `switch_stress_cal_end`
+holds the calibration state from enable for the 6.8 us of a search and ends
+it just after a rising clk edge, as `lahsh_cal` does, so it records the first
+turn-off of the top-plate switches after power-up. `switch_off_current` is
+the largest current from vdd of an off bootstrapped switch at the end of a
+stretched off phase, and `bottom_plate_margin` the time by which each
+top-plate switch is off before its input switch starts to open.
+`powerdown_current` is the macro's current from vdd with en low and clk
+stopped, and the `powerdown_stress` rows the switch stress margin at entry,
+with en low, at exit and in an operating point with en low; the power-down
+state is in the `en` row of the port table. `make crossings` runs the
+power-down bench at five crossings of the specification's ranges as well, and
+the current misses 1 uA at the two fast hot ones (`signoff/pending`).
 
-The model's figures at each corner, from the same `model` runs (a full-scale
+The model's figures at each corner, from the same CI's `model` runs (a full-scale
 4.890 MHz sine, 4096 samples holding 2003 periods, noise drawn with seed 1):
 
 | Figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| sndr_db | 62.81 | 63.59 | 62.64 | 62.89 |
-| snr_db, sfdr_db | 62.81, 87.5 | 63.59, 88.3 | 62.65, 87.4 | 62.90, 87.6 |
-| hd2_db, hd3_db | -107.0, -98.4 | -108.8, -98.5 | -106.7, -91.2 | -106.1, -95.8 |
-| sampled noise (kT/C of both sides), uV | 89.4 (91.0) | 78.6 (80.4) | 89.4 (91.8) | 87.9 (90.7) |
-| hold-phase noise, uV | 239.0 | 219.6 | 244.0 | 236.9 |
-| output noise, uV | 255.2 | 233.2 | 259.9 | 252.6 |
+| sndr_db | 62.81 | 63.59 | 62.65 | 62.82 |
+| snr_db, sfdr_db | 62.81, 87.5 | 63.59, 88.3 | 62.66, 87.4 | 62.85, 86.2 |
+| hd2_db, hd3_db | -102.7, -95.1 | -108.9, -97.5 | -106.7, -90.6 | -98.0, -91.2 |
+| sampled noise (kT/C of both sides), uV | 89.4 (91.0) | 78.6 (80.4) | 89.4 (91.8) | 87.5 (90.7) |
+| hold-phase noise, uV | 238.9 | 219.5 | 243.9 | 236.6 |
+| output noise, uV | 255.1 | 233.1 | 259.8 | 252.3 |
 | beta, slew rate | 0.921, 98 V/us | 0.928, 94 V/us | 0.929, 84 V/us | 0.912, 115 V/us |
 | settling of a full-scale hold by the model | 14.2 ns | 14.7 ns | 17.2 ns | 11.7 ns |
 
@@ -98,40 +113,37 @@ capacitors on each net in the netlist that
 | trimp, trimn | 23.7 fF, 26.6 fF |
 | ota_gain, extracted | 91.5 dB at ss_hot, 95.6 dB at tt (`ota_ac`, with the CMFB cell) |
 
-Block figures at tt, from `make unit CORNER=tt` on the schematic (latch offset
-over 16 mismatch seeds), on 2026-12-25:
+Block figures at tt, from the unit runs of `make datasheet_runs` (`make
+unit_one` at tt into `build/datasheet/unit`, latch offset over 16 mismatch
+seeds) on the schematic, on 2026-12-25 after the last change to a cell:
 
 | Figure | Value |
 |---|---|
-| input switch Ron, 0.65 to 1.15 V | 31.7 to 34.8 ohm |
-| input switch boost | 0.734 vdd |
+| input switch Ron, 0.65 to 1.15 V | 32.1 to 35.4 ohm |
+| input switch boost | 0.731 vdd |
 | top-plate restore time constant | 0.148 ns |
-| top-plate switch off before the input switch starts to open | 0.630 ns |
+| top-plate switch off before the input switch starts to open | 0.607 ns |
 | latch offset, sigma and worst of 16 | 6.85 mV, 13.2 mV |
 | trim DAC step | 0.497 uA |
 | last bias settled after enable | 389 ns |
-| non-overlap, track to hold and hold to track | 2.25 ns, 2.12 ns |
-| end of the start-up hold after the rising clk edge | 13.0 ns |
+| non-overlap, track to hold and hold to track | 2.25 ns, 2.13 ns |
+| end of the start-up hold after the rising clk edge | 12.9 ns |
 
-The last row is printed by `make unit_one CORNER=tt UNIT_NAME=startup_release`,
-run on 2026-12-25 after the other rows, which steps vcmx through its sense at 15
+The last row is printed by `make unit_one CORNER=tt UNIT_NAME=startup_release`
+(same date and build folder), which steps vcmx through its sense at 15
 instants of one clk period. Every run ended the hold inside a track phase, and
-the shortest phi1s pulse after it was 38.0 ns. The first three rows of switch
-figures come from `make unit_one CORNER=tt` of `bootstrap_ron`,
-`bootstrap_stress` and `bootstrap_restore` after the discharge path was
-cascoded.
+the shortest phi1s pulse after it was 38.1 ns.
 
-The bench `cal_end` drives `cal`, `rst` and `strobe` as `lahsh_cal` does for a
-whole search, ends `cal` 0.3 ns after a rising clk edge and then tracks five
-full-scale levels, so it records the first turn-off of the top-plate switches
-after power-up. Its `stress_margin_mv` is on no row of the specification. It
-printed these figures on 2026-12-25 (`signoff sim signoff/lahsh.toml cal_end
---corner C`, OTA extracted), and the least margin falls at enable at every
-corner:
+`cal_end` drives `cal`, `rst` and `strobe` as `lahsh_cal` does for a whole
+search, ends `cal` 0.3 ns after a rising clk edge and then tracks five
+full-scale levels. In the CI run its least margin falls at every corner in
+the first hold phases after the search, 6.81 to 6.82 us after enable, on
+xcharge of a flip switch (xpgate_top of an input switch at ss_cold):
 
 | Corner | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| stress_margin_mv | 93.37 | 92.69 | 89.8 | 98.21 |
+| cal_end.stress_margin_mv | 126.4 | 95.45 | 117.4 | 136.5 |
+| settle.stress_margin_mv | 133.3 | 122.8 | 123.1 | 133.4 |
 
 Rows that are not met, and parts that are not built, are listed in
 `signoff/pending`. The [LAHSH datasheet](doc/datasheet.rst) gives the
@@ -241,7 +253,8 @@ installs the Python packages in `requirements.txt`. Both commands below run it.
 | `make plots` | redraws every committed plot: the layout's from the GDS, and the datasheet's from the runs of `make datasheet_runs` |
 | `signoff sim signoff/lahsh.toml model --corner tt` | the error and noise model at one corner: its block simulations, then the SNDR and the terms behind it |
 | `make datasheet` | the runs behind the datasheet into `build/datasheet` (about 75 minutes, two simulations at a time), then its figures in `doc/`; `make datasheet_plots` redraws the figures from those runs |
-| `make crossings` | every loop bench, `ota_ac`, `settle` and unit bench at the four crossings of the supply, temperature, process and passive ranges, outside CI, with a table of every figure; it fails on a failed run or a missed row |
+| `make crossings` | every loop bench, `ota_ac`, `settle`, `powerdown` and unit bench at the five crossings of the supply, temperature, process and passive ranges, outside CI, with a table of every figure; it fails on a failed run or a missed row, and fails today on the power-down current at the two fast hot crossings |
+| `make loop_nodeset` | rewrites `benches/loop_nodeset.inc`, the operating point guess of the loop benches, from `hold_loop` at ss_cold; run it after a change to a cell that the loop benches simulate |
 | `.ci/run` | setup, build, tests, `signoff run` on each configuration, and the open items |
 
 Each unit bench in `benches/unit/` takes its figures from a measurement file
@@ -266,37 +279,28 @@ that everything that failed is listed in `signoff/pending`.
 
 ## CI time
 
-The CPU time of each configuration in `signoff/`, from single runs on
-2026-12-25: `signoff sim signoff/lahsh.toml BENCH --corner C -j 1` for each
-bench, and `signoff run` for the fault reruns and for `lahsh_ota.toml`, two
-runs at a time on 8 cores, with the OTA extracted and every other block from
-its schematic. These are single-run CPU times (user and system), not the CI's
-wall time; the lead fills in the whole-CI wall time. `doc/design_notes.rst`
-(Bench run times) gives each bench's time before and after it was shortened.
+A clean clone's `.ci/run`, with an empty HOME, took 1475 s (24.6 minutes) on 8
+cores on 2026-12-25, and ended green:
 
-| Configuration | Part | Runs | CPU a run | CPU in all |
-|---|---|---|---|---|
-| `lahsh.toml` | `calib` | 16 samples at tt | 186 and 192 s (samples 1, 2) | about 3040 s |
-| `lahsh.toml` | `th_run` | 4 corners | 178 to 213 s | 762 s |
-| `lahsh.toml` | `model` | 4 corners | 174 to 199 s | 754 s |
-| `lahsh.toml` | `cal_end` | 4 corners | 123 to 165 s | 579 s |
-| `lahsh.toml` | `settle` | 4 corners | 88 to 102 s | 375 s |
-| `lahsh.toml` | `model_agree` | tt | 225 s | 225 s |
-| `lahsh.toml` | `ota_ac`, `booster_loop`, `cmfb_loop`, `hold_loop` | 4 corners each | under 15 s | 75 s |
-| `lahsh.toml` | `logic`, `flow` | one each | | 121 s |
-| `lahsh.toml` | fault `tail_replica_width` (`sndr`, model) | 4 corners | 156 to 177 s | 676 s |
-| `lahsh.toml` | faults `bias_references_swapped` (`ota_gain`), `cal_sync_bypassed` (`logic_bench`) | 4 corners, one | | 14 s |
-| `lahsh.toml` | all of the above | | | about 6620 s |
-| `lahsh_ota.toml` | DRC, LVS, `ota_ac` at 4 corners, fault `layout_output_open` | one `signoff run` | | 23 s |
-| whole CI | wall time, filled in by the lead | | | |
-
-The longest single runs, which set the end of the CI's last wave of runs:
-
-| Run | CPU |
+| Part | Wall time |
 |---|---|
-| `model_agree` at tt | 225 s |
-| `th_run` at tt | 213 s |
-| `model` at ff_cold | 199 s |
-| `calib`, one sample at tt | 192 s |
-| `th_run` at ss_hot | 188 s |
-| `model` on the `tail_replica_width` copy, at tt | 177 s |
+| setup, build (RTL, OTA layout) and `make test` | about 80 s |
+| `signoff run signoff/lahsh.toml`: the specification's benches | 1032 s |
+| `signoff run signoff/lahsh.toml`: the fault reruns | 350 s |
+| `signoff run signoff/lahsh_ota.toml`: DRC, LVS, extraction, `ota_ac`, fault | 13 s |
+
+The longest runs of that CI, as the first and last files written in each run
+folder of `build/signoff/lahsh/spec` show (wall time, eight runs at a time):
+
+| Run | Wall time |
+|---|---|
+| `calib`, the longest of the 16 mismatch samples at tt | 280 s (the others 190 to 254 s) |
+| `model` at ff_cold | 270 s |
+| `powerdown` at ff_cold | 250 s (209 to 229 s at the other corners) |
+| `model_agree` at tt | 231 s |
+| `model` at ss_hot | 223 s |
+
+The fault rerun of `tail_replica_width` reruns `model` at the four corners
+and takes most of the 350 s. The CPU time of each bench before and after it
+was shortened, from single `signoff sim` runs, is in the
+[Design notes](doc/design_notes.rst) (Bench run times).
