@@ -321,4 +321,4 @@ def test_stress_window_outside_the_record_fails(tmp_path):
 def test_stress_at_the_first_point(tmp_path):
     print("a 300 mV rise at 0 and a deeper one later: the first point alone counts")
     stress_record(tmp_path, ((0.0, 0.3), (1430e-9, 0.5)), ())
-    assert stress.measure_first(tmp_path) == pytest.approx(300, abs=0.1)
+    assert stress.measure(tmp_path, first="op")["op"] == pytest.approx(300, abs=0.1)

@@ -177,8 +177,7 @@ def measure(folder, cell=None):
         "stress_off_mv": (fall + ENTRY_AFTER, rise),
         "stress_exit_mv": (rise, time[-1]),
     }
-    figures.update(stress.measure(folder, cell=cell, windows=windows))
-    figures["stress_op_mv"] = stress.measure_first(folder, cell=cell)
+    figures.update(stress.measure(folder, cell=cell, windows=windows, first="stress_op_mv"))
     return figures
 
 

@@ -66,8 +66,9 @@ def least_margin(names, time, wave, start=None, stop=None):
     return margin, worst
 
 
-def measure(folder, cell=None, subcircuit="lahsh_bootstrap", windows=None):
-    """Least margin over the record, or over each named window (start, stop) in seconds."""
+def measure(folder, cell=None, subcircuit="lahsh_bootstrap", windows=None, first=None):
+    """Least margin over the record, or over each named window (start, stop) in seconds; with first,
+    also the margin at the record's first point, the transient's operating point, under that name."""
     path = pathlib.Path(folder) / "stress.txt"
     names = devices(waves.names(path))
     if cell is not None:
@@ -77,30 +78,22 @@ def measure(folder, cell=None, subcircuit="lahsh_bootstrap", windows=None):
     if windows is None:
         margin, worst = least_margin(names, time, wave)
         print(f"stress: least margin on {worst[0]} at {worst[1] * 1e9:.1f} ns", file=sys.stderr)
-        return {"stress_margin_mv": margin * 1e3}
-    figures = {}
-    for label, (start, stop) in windows.items():
-        if not time[0] <= start < stop <= time[-1]:
-            raise transient.MeasureError(f"window {label} from {start * 1e9:.1f} to {stop * 1e9:.1f} ns "
-                                         f"lies outside the record")
-        margin, worst = least_margin(names, time, wave, start, stop)
-        print(f"stress: {label} from {start * 1e9:.1f} to {stop * 1e9:.1f} ns, least margin on {worst[0]} "
-              f"at {worst[1] * 1e9:.1f} ns", file=sys.stderr)
-        figures[label] = margin * 1e3
+        figures = {"stress_margin_mv": margin * 1e3}
+    else:
+        figures = {}
+        for label, (start, stop) in windows.items():
+            if not time[0] <= start < stop <= time[-1]:
+                raise transient.MeasureError(f"window {label} from {start * 1e9:.1f} to {stop * 1e9:.1f} ns "
+                                             f"lies outside the record")
+            margin, worst = least_margin(names, time, wave, start, stop)
+            print(f"stress: {label} from {start * 1e9:.1f} to {stop * 1e9:.1f} ns, least margin on {worst[0]} "
+                  f"at {worst[1] * 1e9:.1f} ns", file=sys.stderr)
+            figures[label] = margin * 1e3
+    if first is not None:
+        margin, worst = least_margin(names, time[:1], {name: values[:1] for name, values in wave.items()})
+        print(f"stress: operating point at {time[0] * 1e9:.1f} ns, least margin on {worst[0]}", file=sys.stderr)
+        figures[first] = margin * 1e3
     return figures
-
-
-def measure_first(folder, cell=None, subcircuit="lahsh_bootstrap"):
-    """Least margin at the record's first point, the transient's operating point, in mV."""
-    path = pathlib.Path(folder) / "stress.txt"
-    names = devices(waves.names(path))
-    if cell is not None:
-        check_coverage(names, transistors(cell, subcircuit))
-    columns = ["vdd"] + [f"{name}[{kind}]" for name in names for kind in ("vgs", "vds")]
-    time, wave = waves.read(path, columns)
-    margin, worst = least_margin(names, time[:1], {name: values[:1] for name, values in wave.items()})
-    print(f"stress: operating point at {time[0] * 1e9:.1f} ns, least margin on {worst[0]}", file=sys.stderr)
-    return margin * 1e3
 
 
 def main(argv):
